@@ -1,20 +1,22 @@
 detector envelope poles and gain
 
+.include cells/detector.spice
+
 * supplies
 vdd_bias vdd_bias 0 {vdd}
 vdd_full vdd_full 0 {vdd}
 vdd_low vdd_low 0 {vdd}
 
-* gate bias stand-in: the bias block's diode copy of the follower at 1/8 width on 8 times the bleed resistor
-ibias vdd_bias vbias 1.55u
-xmcopy vbias vbias copy_tail 0 sg13_lv_nmos w=20u l=0.5u ng=2
-xrcopy copy_tail 0 0 rppd w=1u l=696u b=0
+* gate bias stand-in: the bias block's diode copy of the follower at its current density
+ibias vdd_bias vbias 1.8u
+xmcopy vbias vbias copy_tail 0 sg13_lv_nmos w=30u l=0.5u ng=3
+xrcopy copy_tail 0 0 rppd w=1u l=600u b=0
 xcdecouple vbias 0 cap_cmim w=81.6u l=81.6u
 
 * rfout at full command (0.862 V peak) and 12 dB down, both stepped up by 2 percent at 300 ns
 .param tstep=300n
-.param emf_full=0.8718
-.param emf_low=0.2180
+.param emf_full=0.824
+.param emf_low=0.206
 bsource_full source_full 0 v = emf_full*(1+0.02*min(max((time-tstep)/0.2n,0),1))*sin(2*pi*1e9*time)
 rsource_full source_full rf_full 50
 bsource_low source_low 0 v = emf_low*(1+0.02*min(max((time-tstep)/0.2n,0),1))*sin(2*pi*1e9*time)
@@ -33,8 +35,8 @@ esum_low sum_low 0 vrep_low 0 1
 xcgate_low vrep_low 0 cap_cmim w=5.7u l=5.7u
 
 .options method=gear reltol=1e-4
-.save v(vbias) v(xfull.tap) v(xfull.hold) v(vdet_full) v(vrep_full) i(vdd_full) v(vdd_full)
-+ v(xlow.tap) v(xlow.hold) v(vdet_low) v(vrep_low)
+.save v(vbias) v(xfull.tap) v(xfull.xpair.hold) v(vdet_full) v(vrep_full) i(vdd_full) v(vdd_full)
++ v(xlow.tap) v(xlow.xpair.hold) v(vdet_low) v(vrep_low)
 
 .control
 tran 5p 400n 250n 5p
@@ -58,6 +60,6 @@ echo "d_75mv_mv = $&d_75mv_mv"
 echo "detector_power_uw = $&power_uw"
 
 * waveforms for the pole fits
-wrdata detector_pole.txt v(xfull.tap) v(xfull.hold) v(vdet_full) v(vrep_full) v(xlow.tap) v(xlow.hold) v(vdet_low) v(vrep_low)
+wrdata detector_pole.txt v(xfull.tap) v(xfull.xpair.hold) v(vdet_full) v(vrep_full) v(xlow.tap) v(xlow.xpair.hold) v(vdet_low) v(vrep_low)
 .endc
 .end

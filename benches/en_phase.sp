@@ -1,5 +1,7 @@
 PWM generator enable at ten carrier phases with vint at rest
 
+.include cells/detector.spice
+
 * vint sits at the replica detector's output, the integrator's reset level, where the excess
 * delay is negative. en rises at ten phases 100 ps apart across one carrier period; copy 9 also
 * starts with its direct latch set. Every copy must keep pwm low.

@@ -1,4 +1,4 @@
-Ranpulse enable and carrier-loss events at full command
+Ranpulse enable, key-on and carrier loss at full command
 
 .include cells/ranpulse.spice
 
@@ -14,16 +14,16 @@ Vdrain vdrain_src 0 {vdrain}
 Rdrain vdrain_src vdrain 0.1
 Cdrain vdrain 0 50p
 
-* carrier from a CMOS divider: 30 ps edges, 48 % high, 100 ohm source; 700 periods, then none
-* until 1700 ns (two pulse trains in series, never high together)
-Vclk clk_first 0 pulse(0 {vdd} 0 30p 30p 450p 1n 700)
-Vclk2 clk_src clk_first pulse(0 {vdd} 1700n 30p 30p 450p 1n)
+* carrier from a CMOS divider: 30 ps edges, 48 % high, 100 ohm source; 500 periods, then none
+* until 1500 ns (two pulse trains in series, never high together)
+Vclk clk_first 0 pulse(0 {vdd} 0 30p 30p 450p 1n 500)
+Vclk2 clk_src clk_first pulse(0 {vdd} 1500n 30p 30p 450p 1n)
 Rclk clk_src clk_rf 100
 
-* full command from the start through 1 kohm; enable held low for 300 ns with the carrier running
+* full command through 1 kohm; enable held low for 100 ns with the carrier running
 Vcmd cmd_src 0 0.6
 Rcmd cmd_src vcmd 1k
-Ven en_src 0 pwl(0 0 300n 0 300.03n {vdd})
+Ven en_src 0 pwl(0 0 100n 0 100.03n {vdd})
 Ren en_src en 100
 Vmode mode_src 0 {vdd}
 Rmode mode_src mode 100
@@ -33,7 +33,7 @@ Rload rfout 0 50
 
 .control
 save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
-tran 20p 2000n
+tran 20p 1800n
 wrdata events.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
 .endc
 

@@ -18,7 +18,7 @@ Cdrain vdrain 0 50p
 Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 450p 1n)
 Rclk clk_src clk_rf 100
 
-* full command from the start through 1 kohm, enable after 20 ns, fast mode
+* full command through 1 kohm, enable at 20 ns, fast mode
 Vcmd cmd_src 0 0.6
 Rcmd cmd_src vcmd 1k
 Ven en_src 0 pwl(0 0 20n 0 20.03n {vdd})
@@ -31,7 +31,7 @@ Rload rfout 0 50
 
 .control
 save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
-tran 20p 600n
+tran 20p 450n
 wrdata full.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
 .endc
 

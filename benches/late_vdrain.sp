@@ -10,8 +10,8 @@ Cdd vdd 0 20p
 Vdrv vdrv_src 0 {vdd}
 Rdrv vdrv_src vdd_drv 0.1
 Cdrv vdd_drv 0 50p
-* the drain supply ramps up 1.2 us after enable, once the loop has wound vint to its top
-Vdrain vdrain_src 0 pwl(0 0 1220n 0 1270n {vdrain})
+* drain supply ramps up 400 ns after enable, once the loop has wound vint to its top
+Vdrain vdrain_src 0 pwl(0 0 420n 0 470n {vdrain})
 Rdrain vdrain_src vdrain 0.1
 Cdrain vdrain 0 50p
 
@@ -19,7 +19,7 @@ Cdrain vdrain 0 50p
 Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 450p 1n)
 Rclk clk_src clk_rf 100
 
-* full command from the start through 1 kohm, enable after 20 ns, fast mode
+* full command through 1 kohm, enable at 20 ns, fast mode
 Vcmd cmd_src 0 0.6
 Rcmd cmd_src vcmd 1k
 Ven en_src 0 pwl(0 0 20n 0 20.03n {vdd})
@@ -32,7 +32,7 @@ Rload rfout 0 50
 
 .control
 save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
-tran 20p 1800n
+tran 20p 1000n
 wrdata late_vdrain.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
 .endc
 

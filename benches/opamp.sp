@@ -1,7 +1,7 @@
 Integrator op-amp loop gain in both bank settings
 
 * The loop is broken between the op-amp output (vamp) and the feedback node (vint) of
-* integrator_core with Tian's probe, a zero-volt source in series and a zero-ampere current
+* the integrator with Tian's probe, a zero-volt source in series and a zero-ampere current
 * source into vint, so the operating point stays that of the closed loop. An integrator has no
 * DC operating point of its own, so a bench servo moves vdet (by 50 mV at most) until vint rests
 * at 0.6 V. The servo's loop crosses over below a millihertz and stays out of the sweep.
@@ -23,7 +23,7 @@ Rrunlow low runlow 1k
 Rmodelow low modelow 1k
 
 * fast bank, run high
-Xfast vdetf vrepf sumf vampf vintf runhigh modehigh ibiasf vddfast 0 integrator_core
+Xfast vdetf vrepf sumf vampf vintf runhigh modehigh ibiasf vddfast 0 integrator
 Ibiasf ibiasf 0 10u
 Rrepf repsource vrepf 10k
 Crepf vrepf 0 1p
@@ -40,7 +40,7 @@ Cpwmf vintf 0 100f
 Cwire_vintf vintf 0 10f
 
 * slow bank, run high
-Xslow vdets vreps sums vamps vints runhigh modelow ibiass vddslow 0 integrator_core
+Xslow vdets vreps sums vamps vints runhigh modelow ibiass vddslow 0 integrator
 Ibiass ibiass 0 10u
 Rreps repsource vreps 10k
 Creps vreps 0 1p
@@ -57,7 +57,7 @@ Cpwms vints 0 100f
 Cwire_vints vints 0 10f
 
 * whole cell in reset
-Xreset vdetr vrepr sumr vintr runlow modehigh ibiasr vddreset 0 integrator
+Xreset vdetr vrepr sumr vintr vintr runlow modehigh ibiasr vddreset 0 integrator
 Ibiasr ibiasr 0 10u
 Rrepr repsource vrepr 10k
 Crepr vrepr 0 1p

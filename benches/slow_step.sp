@@ -18,9 +18,8 @@ Cdrain vdrain 0 50p
 Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 450p 1n)
 Rclk clk_src clk_rf 100
 
-* -8 dB of full command from the start, then -2 dB at 2600 ns with a 1 ns edge, through 1 kohm;
-* enable after 20 ns, slow mode
-Vcmd cmd_src 0 pwl(0 0.23886 2600n 0.23886 2601n 0.47664)
+* key on at full command, settle at -8 dB, then step to -2 dB at 1500 ns, 1 ns edges through 1 kohm
+Vcmd cmd_src 0 pwl(0 0.6 700n 0.6 701n 0.23886 1500n 0.23886 1501n 0.47664)
 Rcmd cmd_src vcmd 1k
 Ven en_src 0 pwl(0 0 20n 0 20.03n {vdd})
 Ren en_src en 100
@@ -32,7 +31,7 @@ Rload rfout 0 50
 
 .control
 save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
-tran 20p 3200n
+tran 20p 2300n
 wrdata slow_step.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
 .endc
 

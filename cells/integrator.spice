@@ -1,21 +1,17 @@
 * Loop integrator
 
-.subckt integrator vdet vrep sum vint run mode ibias vdd vss
-Xcore vdet vrep sum vint vint run mode ibias vdd vss integrator_core
-.ends integrator
-
-* The op-amp output (vamp) and the feedback node (vint) are separate ports of integrator_core,
-* so that the opamp testbench can break the loop between them. The integrator ties them together.
-.subckt integrator_core vdet vrep sum vamp vint run mode ibias vdd vss
+* The op-amp output (vamp) and the feedback node (vint) are separate ports, so that the opamp
+* testbench can break the loop between them. The top level ties them together.
+.subckt integrator vdet vrep sum vamp vint run mode ibias vdd vss
 
 * take in the detector output
 XRin vdet sum vss rppd w=0.5u l=196.6u b=0 $ 100 kohm at 260 ohm/sq, length trimmed in simulation
 
 * mirror the bias current
-XMbias ibias ibias vdd vdd sg13_lv_pmos w=9u l=0.5u ng=2 $ 10 uA at gm/id 14 (1.095 uA/um), low vds,sat for swing
-XMtail tail ibias vdd vdd sg13_lv_pmos w=21.6u l=0.5u ng=4 $ 24 uA holds GBW above 50 MHz at 85 C
-XMload vamp ibias vdd vdd sg13_lv_pmos w=54u l=0.5u ng=12 $ 60 uA sets the second pole, gm/id 14 swings to vdd - 0.15 V
-XMctail ctail ibias vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1 $ 1 uA clamp tail
+XMbias ibias ibias vdd vdd sg13_lv_pmos w=9u l=0.5u ng=10 $ 10 uA at gm/id 14, low vds,sat for swing; every copy uses the same 0.9 um fingers
+XMtail tail ibias vdd vdd sg13_lv_pmos w=21.6u l=0.5u ng=24 $ 24 uA holds GBW above 50 MHz at 85 C
+XMload vamp ibias vdd vdd sg13_lv_pmos w=54u l=0.5u ng=60 $ 60 uA sets the second pole, gm/id 14 swings to vdd - 0.15 V
+XMctail ctail ibias vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1 $ 1 uA clamp tail, one finger
 
 * compare sum with vrep
 XMinn mirror sum tail tail sg13_lv_pmos w=80u l=1u ng=16 $ 80 um2 for offset, 12 uA gives gm/id 21 (0.15 uA/um)
@@ -33,8 +29,8 @@ XMmirror caso diode vss vss sg13_lv_nmos w=11.2u l=2u ng=2 $ separate instance, 
 XMdrive vamp stage1 vss vss sg13_lv_nmos w=30u l=0.5u ng=6 $ 60 uA at the mirror's vgs of 0.3 V, gm/id 18 (1.9 uA/um)
 
 * compensate
-XRz stage1 zero vss rppd w=1u l=24.9u b=0 $ 6.5 kohm puts the zero near the second pole
-XCc zero vamp cap_cmim w=18.2u l=18.2u $ 0.5 pF with gm 250 uS, GBW above 50 MHz at 85 C
+XRz stage1 zero vss rppd w=1u l=30u b=0 $ 7.8 kohm puts the zero near the second pole
+XCc zero vamp cap_cmim w=21u l=21u $ 0.66 pF; the drawn layout left the slow bank 59.9 degrees with 0.5 pF
 
 * clamp vint below vrep
 XMcref vss vrep ctail ctail sg13_lv_pmos w=64u l=0.5u ng=16 $ W/L 128 times XMcsense, weak inversion
@@ -62,4 +58,4 @@ XMslowp bank mode vint vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the NMOS, car
 XMfastn bank mode sum vss sg13_lv_nmos w=1u l=0.3u ng=1 $ carries no current, small for low leakage into sum
 XMfastp bank mode_b sum vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ same size as XMfastn
 
-.ends integrator_core
+.ends integrator

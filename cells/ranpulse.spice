@@ -1,5 +1,7 @@
 * Ranpulse top level
 
+.include detector.spice
+
 .subckt ranpulse vdd vdd_drv vdrain vss clk_rf vcmd mode en rfout vint
 
 Xpwm clk_rf vint vrep en ifloor pwm run vdd vss pwm_gen
@@ -7,8 +9,9 @@ Xdrv pwm gate vdd_drv vss driver
 Xpa gate vdrain rfout vss pa_core
 Xdet rfout vbias vbias vdet vrep vdd vss detector
 Xcmd vcmd sum ibias_cmd vdd vss cmd_in
-Xint vdet vrep sum vint run mode ibias_int vdd vss integrator
-Xbias ibias_int ibias_cmd ifloor sum vbias vdd vss bias
+Xint vdet vrep sum vint vint run mode ibias_int vdd vss integrator
+Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd vss bias
+Xcomp iref_comp sum vdd vss icomp
 
 * wire-load estimates between blocks
 Cwire_pwm pwm vss 10f

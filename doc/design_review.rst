@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work. Each row is a failing case
 that the review worked through, with the fix now in the design and the testbench or test that
-covers it. Rows F1 and F2 come from a second reading of the plan.
-A covering run named here runs at the typical corner in ``signoff/ranpulse.toml``; where its
-figure is not met yet, the row stands in ``signoff/pending``.
+covers it. Rows F1 to F4 come from a second reading of the plan, and rows C1 to C11 from a
+review of the first transistor-level cut run at the four corners. A covering run named here is a
+row of ``signoff/ranpulse.toml``; where its figure is not met yet, or its part is not built yet,
+the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +28,8 @@ figure is not met yet, the row stands in ``signoff/pending``.
    * - R2
      - A 2 nH choke loses as much as the output at 0.75 V, so efficiency falls to 34 to 36 %.
      - serious
-     - 4 nH choke. The network is tuned so that power rises with duty; see the design notes
-       for why it switches at about 1.8 V rather than at zero volts.
+     - 4 nH choke. The network is tuned so that power follows duty down to narrow pulses; see
+       the design notes for why it switches near 2 V rather than at zero volts.
      - ``pa_sweep`` turn-on voltage and efficiency; ``full`` efficiency.
    * - R3
      - An AND pulse former folds back past P - H of excess delay and emits a pulse for a
@@ -102,7 +103,108 @@ figure is not met yet, the row stands in ``signoff/pending``.
      - With ``vint`` at its top, an excess delay near 850 ps leaves too little of the period
        to clear the latches, so the pair slips a cycle and the output locks at zero.
      - serious
-     - The floor current bounds the line's longest delay, about 450 ps at typical, and the
-       latch pair clears through one gate. The bound at ss_cold is still open.
-     - ``late_vdrain`` at typical (``vint`` at its top for 1 us before the drain supply
-       arrives); ss_cold pending.
+     - The longest excess delay is a fixed fraction of the carrier period, short of a period
+       by more than the latch pair's simulated clear and recovery time at every corner.
+     - ``late_vdrain`` at tt in CI and at ss_cold by ``make corners-long`` (``vint`` at its
+       top before the drain supply arrives); ``pwm_sweep`` headroom between the longest
+       excess delay and a period.
+   * - F3
+     - The driver drops short pulses whole, so the output jumps from zero to a smallest level
+       near -11 dB. At a -12 dB command the loop hunts, while a model that interpolates its
+       duty table across the gap finds a smooth steady state and passes.
+     - serious
+     - Driver and network sized for a smallest pulse at least 14 dB under full command. The
+       model keeps the drop edge as a step, -12 dB is one of the ``agree`` commands, and
+       hunting fails it.
+     - ``pa_sweep`` floor below full command at every corner; ``model`` and ``agree`` are
+       not built yet.
+   * - F4
+     - ``clk_rf`` is the only clock, so a ``mode`` change made while the carrier is stopped
+       reaches the synchronisers in the same cycle as the release of ``en``, and the loop runs
+       in the old mode.
+     - moderate
+     - The ``mode`` latch is transparent while the ``en`` pin itself is low, without
+       ``clk_rf``, and only the release of ``en`` is synchronised.
+     - Not built yet: the control logic and its self-checking testbench (this sequence).
+   * - C1
+     - Every unit of the PWM line is a copy of a PTAT current, so the delay range and the
+       slope follow temperature. ss_hot saturates at 31 % duty (5.1 dBm), ss_cold loses a
+       pulse at key-on and runs whole high phases for 45 ns, and its step overshoots 18.7 %.
+     - serious
+     - Unit current referenced to the carrier period, steal pair on the same unit, and the
+       carrier-present detector on a bias of its own.
+     - ``pwm_sweep`` at every corner: monotonic, zero 50 mV above the reset level, top of
+       range at least 10 % of a period above the full-command duty, headroom to a period,
+       slope at mid-range within 25 % of tt.
+   * - C2
+     - The static transfer was set on one 6 dB step. With the first cut's currents the
+       output leaves the 1 dB band near -9 dB and vanishes near -12 dB.
+     - serious
+     - Followers kept in weak inversion at their peak and fast against it, the reading
+       taken against the real waveform, and ``icomp`` shaped for the detector over
+       temperature.
+     - ``detector_transfer`` at every corner; the closed-loop command staircase
+       (``make staircase``, recorded in ``doc/staircase.md``).
+   * - C3
+     - The smallest whole gate pulse (13 % at tt, 19 % at ss) leaves the output only 11 dB
+       (tt) and 8 dB (ss) under full command, so lower commands make the loop hunt.
+     - serious
+     - Driver chain and network sized together for whole gate pulses of about 9 % at ss and
+       at least 14 dB from the full-command duty down to them, with ``vdrain`` at its top.
+     - ``pa_sweep`` at every corner, down to the driver's drop edge.
+   * - C4
+     - Ratioed mirrors of unequal fingers, and a beta multiplier in moderate inversion, so
+       the gains and ``icomp`` move with corner. ff_cold settles 2.2 dB low at full command.
+     - serious
+     - Unit fingers in every ratioed mirror; ``icomp`` from a cell of its own with the
+       shape that the detector needs; ``i_cmd`` and ``icomp`` printed.
+     - ``full`` and ``step`` at every corner; ``detector_transfer``.
+   * - C5
+     - ``icomp``'s mismatch (about 4 mV at three sigma at the detector input) sat outside the
+       offset bench, and the total would exceed 5 mV.
+     - serious
+     - ``icomp`` of large matched units placed with the integrator, its own spread row, and
+       an offset budget by contributor in the README.
+     - ``icomp_spread`` at tt, 30 seeded samples.
+   * - C6
+     - Levels were taken from windows that may not have settled; at ss_cold the step
+       settled inside its final window.
+     - serious
+     - Every level fails when its window and the 50 ns before it differ by more than 0.05 dB.
+     - ``tests/test_post.py`` (settled and unsettled envelopes, rising and falling).
+   * - C7
+     - From reset ``vint`` crossed 170 to 300 mV of dead band before the first pulse, so
+       key-on took up to 450 ns and most of the simulated time.
+     - serious
+     - First pulse 50 to 100 mV above the reset level at every corner.
+     - ``pwm_sweep`` onset; ``full`` key-on time, at most 250 ns at every corner.
+   * - C8
+     - CI ran 101 minutes on eight cores and would pass CI's limit on two.
+     - moderate
+     - Fewer ``pwm_gen`` devices, key-on at full command in every closed-loop bench,
+       self-checked windows, long event benches at tt and their hardest corner in CI.
+     - Per-bench CPU time from the CI log in ``doc/run_times.md``.
+   * - C9
+     - The 2 GHz trap leg is inductive above resonance and resonates with the divider near
+       2.8 GHz, so the third harmonic gains about 18 dB at the tap and moves the peak
+       reading with duty and corner.
+     - serious
+     - Tap network that keeps 2f at least 15 dB further down and 3f at least 35 dB under
+       the fundamental at both capacitor corners.
+     - ``detector_trap`` at every corner: rejections, and peak reading over the output
+       fundamental from 10 to 45 % duty within 0.15 dB.
+   * - C10
+     - A carrier-referenced unit stops with the carrier, so a restart can begin with a wrong
+       unit current, miss an edge and give whole-high-phase pulses.
+     - serious
+     - The unit's gate is held while the carrier is absent, preset from ``bias`` at
+       power-up, and the integrator is released on a reference-ready flag.
+     - ``restart`` at ss_cold and ff_cold (carrier stopped for 200 ns at full command), by
+       ``make corners-long`` until the carrier-referenced unit is built.
+   * - C11
+     - The integrator winds up at its top rail, so after a late drain supply the output is
+       still 2.2 dB high 500 ns later.
+     - serious
+     - ``vint`` clamped just above the top of the PWM range.
+     - ``late_vdrain`` at tt in CI and at ss_cold by ``make corners-long``: within 1 dB of
+       the full-command level within 300 ns of the supply, never more than 1 dB above it.

@@ -8,10 +8,15 @@ import sys
 import numpy as np
 
 from ranpulse import fundamental
+from ranpulse.post_pwm import duty, pulses
 
 CARRIER = 1e9
+NS = 1e-9
 LOOP_SIGNALS = ["rfout", "vint", "drain", "pwm", "vdd", "vdd_drv", "vdrain", "i_vdd", "i_vdd_drv", "i_vdrain"]
-DUTY_RESOLUTION = 1e-3
+SETTLED_DB = 0.05
+SETTLED_LOOKBACK = 50e-9
+KEYON_BAND_DB = 1.0
+WHOLE_PHASE = 0.45
 
 
 def load(name, signals):
@@ -33,24 +38,37 @@ def mean_over(time, values, start, stop):
     return float(np.mean(np.interp(grid[:-1], time, values)))
 
 
+def level(time, rfout, start, stop):
+    """Output fundamental over a window, which must match the 50 ns before it within 0.05 dB."""
+    value = fundamental.amplitude(time, rfout, CARRIER, start, stop)
+    before = fundamental.amplitude(time, rfout, CARRIER, start - SETTLED_LOOKBACK, start)
+    if value <= 0 or before <= 0:
+        raise ValueError(f"no output between {start / NS:.0f} and {stop / NS:.0f} ns")
+    drift = 20 * np.log10(value / before)
+    print(f"level {start / NS:.0f} to {stop / NS:.0f} ns: {value:.4g} V, {drift:+.3f} dB against the 50 ns before",
+          file=sys.stderr)
+    if abs(drift) > SETTLED_DB:
+        raise ValueError(f"output still moving at {start / NS:.0f} ns: {drift:+.3f} dB within 50 ns")
+    return value
+
+
 def supply_power(time, signals, supply, current, start, stop):
     # ngspice counts current into the source's positive node, so a load draws a negative branch current
     return -mean_over(time, signals[supply] * signals[current], start, stop)
 
 
-def duty(time, pwm, threshold, start, stop):
-    """Fraction of [start, stop] that pwm spends above threshold, from interpolated crossings."""
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    level = np.interp(grid, time, pwm) - threshold
-    high = 0.0
-    for left, right, a, b in zip(grid[:-1], grid[1:], level[:-1], level[1:]):
-        if a >= 0 and b >= 0:
-            high += right - left
-        elif a >= 0 or b >= 0:
-            # linear crossing inside the step
-            cross = left + (right - left) * a / (a - b)
-            high += (cross - left) if a >= 0 else (right - cross)
-    return high / (stop - start)
+def entry_time(ends, envelope, start, final, band_db):
+    """Time from start until the envelope enters and stays within band_db of final."""
+    after = ends >= start
+    if not np.any(after):
+        raise ValueError("no envelope after the start")
+    ratio = 20 * np.log10(np.maximum(envelope[after], 1e-12) / final)
+    outside = np.abs(ratio) > band_db
+    if outside[-1]:
+        raise ValueError("envelope never enters the band")
+    if not np.any(outside):
+        return 0.0
+    return float(ends[after][np.nonzero(outside)[0][-1] + 1] - start)
 
 
 def report(figures):
@@ -62,45 +80,41 @@ def report(figures):
 
 def full(args):
     time, s = load("full.txt", LOOP_SIGNALS)
-    start, stop = args.start * 1e-9, args.stop * 1e-9
-    amplitude = fundamental.amplitude(time, s["rfout"], CARRIER, start, stop)
+    start, stop, enable = args.start * NS, args.stop * NS, args.enable * NS
+    amplitude = level(time, s["rfout"], start, stop)
     pout = amplitude ** 2 / 100.0
     drain_power = supply_power(time, s, "vdrain", "i_vdrain", start, stop)
     control = supply_power(time, s, "vdd", "i_vdd", start, stop)
     driver = supply_power(time, s, "vdd_drv", "i_vdd_drv", start, stop)
     supply = mean_over(time, s["vdd"], start, stop)
+    ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
     report({
         "pout_dbm": fundamental.power_dbm(amplitude),
         "drain_eff_pct": 100.0 * pout / drain_power,
         "ctrl_power_mw": 1e3 * control,
         "driver_power_mw": 1e3 * driver,
+        "overall_eff_pct": 100.0 * pout / (drain_power + driver),
         "duty_pct": 100.0 * duty(time, s["pwm"], supply / 2, start, stop),
         "vint_v": mean_over(time, s["vint"], start, stop),
         "vint_swing_mv": 1e3 * float(np.ptp(s["vint"][(time >= start) & (time <= stop)])),
+        "keyon_ns": entry_time(ends, envelope, enable, amplitude, KEYON_BAND_DB) / NS,
         "vdrain_peak_v": float(np.max(s["drain"])),
     })
 
 
-def step_response(time, rfout, before, step, stop):
-    """Levels before and after a command step, the envelope after it, and the settled level."""
-    low = fundamental.amplitude(time, rfout, CARRIER, before, step)
-    high = fundamental.amplitude(time, rfout, CARRIER, stop - (step - before), stop)
-    ends, envelope = fundamental.sliding(time, rfout, CARRIER)
-    return low, high, ends, envelope
-
-
 def step(args):
     time, s = load(f"{args.name}.txt", LOOP_SIGNALS)
-    step_at = args.step * 1e-9
-    before, stop = step_at - 100e-9, time[-1]
-    low, high, ends, envelope = step_response(time, s["rfout"], before, step_at, stop)
+    step_at, stop = args.step * NS, time[-1]
+    low = level(time, s["rfout"], step_at - SETTLED_LOOKBACK, step_at)
+    high = level(time, s["rfout"], stop - SETTLED_LOOKBACK, stop)
+    ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
     after = ends >= step_at
     figures = {
         "track_error_db": abs(20 * np.log10(high / low) - 6.0),
         "ratio_db": 20 * np.log10(high / low),
         "overshoot_pct": 100.0 * (np.max(envelope[after]) / high - 1.0),
-        "vint_low_v": mean_over(time, s["vint"], before, step_at),
-        "vint_high_v": mean_over(time, s["vint"], stop - 100e-9, stop),
+        "vint_low_v": mean_over(time, s["vint"], step_at - SETTLED_LOOKBACK, step_at),
+        "vint_high_v": mean_over(time, s["vint"], stop - SETTLED_LOOKBACK, stop),
         "vint_min_v": float(np.min(s["vint"][time >= step_at])),
     }
     if args.settle:
@@ -110,25 +124,88 @@ def step(args):
 
 def events(args):
     time, s = load("events.txt", LOOP_SIGNALS)
-    ns = 1e-9
-    steady = fundamental.amplitude(time, s["rfout"], CARRIER, 600 * ns, 700 * ns)
+    enable, stopped, restarted = args.enable * NS, args.stopped * NS, args.restarted * NS
+    steady = level(time, s["rfout"], stopped - SETTLED_LOOKBACK, stopped)
     ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
-    keyon = (ends >= 300 * ns) & (ends <= 700 * ns)
-    restart = ends >= 1700 * ns
-    rest = mean_over(time, s["vint"], 290 * ns, 300 * ns)
-    absent = (time >= 700 * ns) & (time <= 1700 * ns)
-    at_stop = float(np.interp(700 * ns, time, s["vint"]))
+    quiet = (ends >= enable - SETTLED_LOOKBACK) & (ends <= enable)
+    keyon = (ends >= enable) & (ends <= stopped)
+    restart = ends >= restarted
+    rest = mean_over(time, s["vint"], enable - 10 * NS, enable)
+    absent = (time >= stopped) & (time <= restarted)
+    at_stop = float(np.interp(stopped, time, s["vint"]))
     report({
-        "quiet_dbm": fundamental.power_dbm(fundamental.amplitude(time, s["rfout"], CARRIER, 200 * ns, 300 * ns)),
+        "quiet_dbm": fundamental.power_dbm(max(float(np.max(envelope[quiet])), 1e-9)),
         "pout_dbm": fundamental.power_dbm(steady),
         "keyon_overshoot_pct": 100.0 * (np.max(envelope[keyon]) / steady - 1.0),
-        "vint_keyon_step_mv": 1e3 * (mean_over(time, s["vint"], 302 * ns, 304 * ns) - rest),
+        "vint_keyon_step_mv": 1e3 * (mean_over(time, s["vint"], enable + 2 * NS, enable + 4 * NS) - rest),
         "absent_vint_rise_mv": 1e3 * (float(np.max(s["vint"][absent])) - at_stop),
-        "absent_vint_end_mv": 1e3 * (float(np.interp(1700 * ns, time, s["vint"])) - rest),
+        "absent_vint_end_mv": 1e3 * (float(np.interp(restarted, time, s["vint"])) - rest),
         "restart_overshoot_pct": 100.0 * (np.max(envelope[restart]) / steady - 1.0),
-        "restart_vdrain_peak_v": float(np.max(s["drain"][time >= 1700 * ns])),
+        "restart_vdrain_peak_v": float(np.max(s["drain"][time >= restarted])),
         "vdrain_peak_v": float(np.max(s["drain"])),
     })
+
+
+def restart(args):
+    time, s = load("restart.txt", LOOP_SIGNALS)
+    stopped, restarted = args.stopped * NS, args.restarted * NS
+    steady = level(time, s["rfout"], stopped - SETTLED_LOOKBACK, stopped)
+    final = level(time, s["rfout"], time[-1] - SETTLED_LOOKBACK, time[-1])
+    ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
+    supply = mean_over(time, s["vdd"], restarted, time[-1])
+    widths = pulses(time, s["pwm"], supply / 2, restarted, time[-1])
+    print(f"{len(widths)} pulses after the restart, widest {1e12 * max(widths, default=0):.0f} ps",
+          file=sys.stderr)
+    report({
+        "whole_phase_pulses": float(np.count_nonzero(widths > WHOLE_PHASE / CARRIER)),
+        "overshoot_pct": 100.0 * (np.max(envelope[ends >= restarted]) / steady - 1.0),
+        "vdrain_peak_v": float(np.max(s["drain"][time >= restarted])),
+        "final_error_db": 20 * np.log10(final / steady),
+    })
+
+
+def late_vdrain(args):
+    time, s = load("late_vdrain.txt", LOOP_SIGNALS)
+    final = level(time, s["rfout"], time[-1] - SETTLED_LOOKBACK, time[-1])
+    reached = s["vdrain"] >= 0.95 * s["vdrain"][-1]
+    if not np.any(reached):
+        raise ValueError("drain supply never reached 95 %")
+    arrival = time[np.nonzero(reached)[0][0]]
+    ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
+    after = ends >= arrival
+    report({
+        "pout_dbm": fundamental.power_dbm(final),
+        "recover_ns": entry_time(ends, envelope, arrival, final, KEYON_BAND_DB) / NS,
+        "overshoot_db": 20 * np.log10(float(np.max(envelope[after])) / final),
+        "vint_top_v": float(np.max(s["vint"][time < arrival])),
+        "vdrain_peak_v": float(np.max(s["drain"])),
+    })
+
+
+def staircase(args):
+    time, s = load("staircase.txt", LOOP_SIGNALS)
+    ends_at = [args.first * NS + k * args.hold * NS for k in range(args.levels)]
+    full_level = level(time, s["rfout"], ends_at[0] - SETTLED_LOOKBACK, ends_at[0])
+    depth = 0.0
+    in_band = True
+    for k, end in enumerate(ends_at):
+        command_db = -args.spacing * k
+        try:
+            value = level(time, s["rfout"], end - SETTLED_LOOKBACK, end)
+            settled = 1.0
+        except ValueError as error:
+            # a level that never settles is the loop hunting, and ends the linear range
+            print(f"command {command_db:.0f} dB: {error}", file=sys.stderr)
+            value = fundamental.amplitude(time, s["rfout"], CARRIER, end - SETTLED_LOOKBACK, end)
+            settled = 0.0
+        error_db = 20 * np.log10(max(value, 1e-9) / full_level) - command_db
+        in_band = in_band and settled == 1.0 and abs(error_db) <= KEYON_BAND_DB
+        if in_band:
+            depth = -command_db
+        tag = f"{-command_db:.0f}db"
+        report({f"error_db_{tag}": error_db, f"settled_{tag}": settled,
+                f"vint_v_{tag}": mean_over(time, s["vint"], end - SETTLED_LOOKBACK, end)})
+    report({"pout_dbm": fundamental.power_dbm(full_level), "linear_range_db": depth})
 
 
 def settle_after(time, values, start, tolerance=0.02):
@@ -164,71 +241,34 @@ def startup(args):
     })
 
 
-def pwm_sweep(args):
-    time, s = load("pwm_sweep.txt", ["pwm48", "pwm52", "pwmrst", "vint", "vrep", "vdd"])
-    threshold = mean_over(time, s["vdd"], time[0], time[-1]) / 2
-    ns = 1e-9
-    starts = [(10 + 15 * k + 7) * ns for k in range(10)]
-    duties = {carrier: [duty(time, s[f"pwm{carrier}"], threshold, start, start + 8 * ns) for start in starts]
-              for carrier in ("48", "52")}
-    for carrier, values in duties.items():
-        for k, value in enumerate(values):
-            print(f"vint {0.2 + 0.1 * k:.1f} V, carrier {carrier} %: duty {100 * value:.1f} %", file=sys.stderr)
-    report({
-        "duty_fall_pct": 100.0 * largest_fall(duties["48"] + [np.inf] + duties["52"]),
-        "duty_max_48_pct": 100.0 * max(duties["48"]),
-        "duty_max_52_pct": 100.0 * max(duties["52"]),
-        "duty_at_reset_pct": 100.0 * duty(time, s["pwmrst"], threshold, 40 * ns, time[-1]),
-        "vrep_v": mean_over(time, s["vrep"], 40 * ns, time[-1]),
-    })
-
-
-def late_vdrain(args):
-    time, s = load("late_vdrain.txt", LOOP_SIGNALS)
-    ns = 1e-9
-    amplitude = fundamental.amplitude(time, s["rfout"], CARRIER, 1700 * ns, 1800 * ns)
-    report({
-        "pout_dbm": fundamental.power_dbm(amplitude),
-        "vint_top_v": float(np.max(s["vint"][time < 1220 * ns])),
-        "vint_v": mean_over(time, s["vint"], 1700 * ns, 1800 * ns),
-        "vdrain_peak_v": float(np.max(s["drain"])),
-    })
-
-
-def en_phase(args):
-    names = [f"pwm{k}" for k in range(10)]
-    time, s = load("en_phase.txt", names + ["vdd"])
-    threshold = mean_over(time, s["vdd"], time[0], time[-1]) / 2
-    duties = [duty(time, s[name], threshold, 25e-9, time[-1] - 1e-9) for name in names]
-    for name, value in zip(names, duties):
-        print(f"{name}: duty {100 * value:.2f} %", file=sys.stderr)
-    report({"duty_max_pct": 100.0 * max(duties)})
-
-
-def largest_fall(values):
-    """Largest drop from one value to the next; a rise counts as no drop. inf separates runs.
-
-    Drops are floored to the 0.1 % resolution of the duty measurement, because at the top of the
-    range ngspice's step control alone moves the duty by a few thousandths of a percent.
-    """
-    drops = [before - after for before, after in zip(values, values[1:]) if np.isfinite(before) and np.isfinite(after)]
-    if not drops:
-        raise ValueError("fewer than two duty values")
-    return max(0.0, np.floor(max(drops) / DUTY_RESOLUTION) * DUTY_RESOLUTION)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="bench", required=True)
     parse_full = sub.add_parser("full")
-    parse_full.add_argument("--start", type=float, default=500.0, help="window start, ns")
-    parse_full.add_argument("--stop", type=float, default=600.0, help="window end, ns")
+    parse_full.add_argument("--enable", type=float, default=20.0, help="en rising edge, ns")
+    parse_full.add_argument("--start", type=float, default=400.0, help="window start, ns")
+    parse_full.add_argument("--stop", type=float, default=450.0, help="window end, ns")
     parse_full.set_defaults(handler=full)
-    for name, at in (("step", 800.0), ("slow_step", 2600.0)):
+    for name, at in (("step", 550.0), ("slow_step", 1500.0)):
         parse_step = sub.add_parser(name)
         parse_step.add_argument("--step", type=float, default=at, help="command step time, ns")
         parse_step.set_defaults(handler=step, name=name, settle=name == "step")
-    for handler in (events, pwm_sweep, en_phase, late_vdrain, startup):
+    parse_events = sub.add_parser("events")
+    parse_events.add_argument("--enable", type=float, default=100.0, help="en rising edge, ns")
+    parse_events.add_argument("--stopped", type=float, default=500.0, help="carrier stops, ns")
+    parse_events.add_argument("--restarted", type=float, default=1500.0, help="carrier returns, ns")
+    parse_events.set_defaults(handler=events)
+    parse_restart = sub.add_parser("restart")
+    parse_restart.add_argument("--stopped", type=float, default=350.0, help="carrier stops, ns")
+    parse_restart.add_argument("--restarted", type=float, default=550.0, help="carrier returns, ns")
+    parse_restart.set_defaults(handler=restart)
+    parse_stairs = sub.add_parser("staircase")
+    parse_stairs.add_argument("--first", type=float, default=450.0, help="end of the full-command level, ns")
+    parse_stairs.add_argument("--hold", type=float, default=300.0, help="time at each level, ns")
+    parse_stairs.add_argument("--levels", type=int, default=7, help="number of levels")
+    parse_stairs.add_argument("--spacing", type=float, default=3.0, help="command step, dB")
+    parse_stairs.set_defaults(handler=staircase)
+    for handler in (late_vdrain, startup):
         sub.add_parser(handler.__name__).set_defaults(handler=handler)
     args = parser.parse_args()
     try:

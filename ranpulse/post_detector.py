@@ -1,4 +1,4 @@
-"""Detector pole fits from the detector_pole bench."""
+"""Detector figures from the detector_pole, detector_transfer and detector_trap benches."""
 
 import argparse
 import os
@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import curve_fit
 
 from ranpulse import fundamental
@@ -83,11 +84,117 @@ def follower_pole(time, hold, vrep, slow):
     return fast / share, fast
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args()
-    path = pathlib.Path(args.folder) / "detector_pole.txt"
+def read_table(path, columns):
+    """Read a wrdata file of scale and value pairs into one array per value column."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled table ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {columns} value columns of finite numbers")
+    return [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def inverse_reading(readings, taps):
+    """Tap amplitude as a function of reading, None outside the table.
+
+    The table is interpolated on log scales, where the reading is close to a power of the
+    amplitude between its 3 dB points.
+    """
+    curve = PchipInterpolator(np.log(readings[::-1]), np.log(taps[::-1]), extrapolate=True)
+    low, high = readings[-1], readings[0] * 1.5
+
+    def amplitude(drive):
+        return np.where((drive > low) & (drive <= high), np.exp(curve(np.log(np.clip(drive, low, high)))), np.nan)
+    return amplitude
+
+
+def linear_range(amplitude, commands, currents, compensation, resistance, full):
+    """Range below full command, in dB, over which the amplitude stays within 1 dB of the command."""
+    levels = np.linspace(full, full / 100, 2000)
+    found = amplitude(resistance * (np.interp(levels, commands, currents) - compensation))
+    top = found[0]
+    if not np.isfinite(top):
+        raise ValueError("full command lies outside the detector table")
+    error = 20 * np.log10(found / top) - 20 * np.log10(levels / full)
+    bad = ~(np.abs(error) <= 1)
+    if not bad.any():
+        return 40.0, top
+    return 20 * np.log10(full / levels[np.argmax(bad)]), top
+
+
+def best_offset(readings, taps):
+    """Offset c that gives the detector alone its widest range, and that range."""
+    amplitude = inverse_reading(readings, taps)
+    commands = np.array([0.0, 1.0])
+    best = (0.0, 0.0)
+    for offset in np.linspace(0, 0.06, 241):
+        found, _ = linear_range(amplitude, commands, commands * (readings[0] + offset), offset, 1.0, 1.0)
+        if found > best[0]:
+            best = (found, offset)
+    return best
+
+
+def transfer(folder):
+    """Reading against tap amplitude, and the static range predicted from the block runs."""
+    taps, readings, rfs = read_table(folder / "detector_transfer.txt", 3)
+    currents, compensation, resistance = read_table(folder / "detector_transfer_dc.txt", 3)
+    if np.any(np.diff(taps) >= 0) or np.any(np.diff(readings) >= 0):
+        raise ValueError("detector table is not monotonic")
+    commands = np.linspace(0, 0.6, len(currents))
+    print("predicting the static transfer", file=sys.stderr, flush=True)
+    icomp = compensation[-1] * 1e-6
+    rin = resistance[-1] * 1e3
+    found, top = linear_range(inverse_reading(readings, taps), commands, currents * 1e-6, icomp, rin, 0.6)
+    detector_range, offset = best_offset(readings, taps)
+    rf_full = top * rfs[0] / taps[0]
+    for index, (tap, reading) in enumerate(zip(taps, readings)):
+        print(f"transfer_{3 * index}db = {tap * 1e3:.2f} mV, {reading * 1e3:.3f} mV", file=sys.stderr)
+    print(f"tap_ratio = {taps[0] / rfs[0]:.4f}")
+    print(f"c_mv = {icomp * rin * 1e3:.2f}")
+    print(f"c_best_mv = {offset * 1e3:.2f}")
+    print(f"detector_range_db = {detector_range:.2f}")
+    print(f"tap_full_pred_mv = {top * 1e3:.1f}")
+    print(f"linear_range_pred_db = {found:.2f}")
+    print(f"pout_full_pred_dbm = {10 * np.log10(rf_full ** 2 / 100 / 1e-3):.2f}")
+
+
+def trap(folder):
+    """Harmonic rejection at the tap and the spread of the peak reading over duty."""
+    duties, rf1, rf2, rf3, tap1, tap2, tap3, readings = read_table(folder / "detector_trap.txt", 8)
+    sine_taps, sine_readings = read_table(folder / "detector_trap_sine.txt", 2)
+    if np.any(np.diff(sine_taps) >= 0) or np.any(np.diff(sine_readings) >= 0):
+        raise ValueError("sine readings are not monotonic")
+    print("judging the trap over duty", file=sys.stderr, flush=True)
+
+    # duties that reach into the sine table, within 18 dB of the top output
+    ratio = tap1[-1] / rf1[-1]
+    inside = (rf1 >= rf1.max() * 10 ** (-18 / 20)) & (readings > sine_readings[-1]) & (readings < sine_readings[0])
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("fewer than three duties inside the sine table")
+    rejection2 = 20 * np.log10((rf2 / rf1) / (tap2 / tap1))
+    tap3_dbc = 20 * np.log10(tap3 / tap1)
+    curve = PchipInterpolator(np.log(sine_readings[::-1]), np.log(sine_taps[::-1]))
+    equivalent = np.exp(curve(np.log(readings)))
+    peak_db = 20 * np.log10(equivalent / (ratio * rf1))
+
+    # full-command duty: output nearest 9.5 dBm, or the top duty short of it
+    target = np.sqrt(2 * 50 * 10 ** (9.5 / 10) * 1e-3)
+    full = int(np.argmin(np.abs(rf1 - target))) if rf1.max() >= target else int(np.argmax(rf1))
+    for index, duty in enumerate(duties):
+        if inside[index]:
+            print(f"peak_ratio_d{duty:.0f}_db = {peak_db[index] - peak_db[full]:.3f}")
+            print(f"trap_rejection_d{duty:.0f}_db = {rejection2[index]:.2f}")
+            print(f"tap_h3_d{duty:.0f}_dbc = {tap3_dbc[index]:.2f}")
+    print(f"full_duty_pct = {duties[full]:.0f}")
+    print(f"tap_ratio = {ratio:.4f}")
+    print(f"trap_rejection_db = {rejection2[inside].min():.2f}")
+    print(f"tap_h3_dbc = {tap3_dbc[inside].max():.2f}")
+    print(f"peak_ratio_spread_db = {np.abs(peak_db[inside] - peak_db[full]).max():.3f}")
+
+
+def pole(folder):
+    path = folder / "detector_pole.txt"
     print(f"reading {path}", file=sys.stderr, flush=True)
     time, signals = load(path)
 
@@ -119,6 +226,15 @@ def main():
         print(f"hold_fast_pole_{level}_ns = {fast * 1e9:.3f}")
     print(f"follower_pole_ns = {max(r[3] for r in results.values()) * 1e9:.3f}")
     print(f"pole_ratio = {min(r[2] / r[3] for r in results.values()):.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", default="pole", choices=["pole", "transfer", "trap"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    folder = pathlib.Path(args.folder)
+    {"pole": pole, "transfer": transfer, "trap": trap}[args.bench](folder)
 
 if __name__ == "__main__":
     try:

@@ -33,19 +33,6 @@ def test_duty_of_a_known_pulse():
     assert value == pytest.approx(0.3, abs=1e-3)
 
 
-@pytest.mark.parametrize("values, expected", [
-    ([0.1, 0.2, 0.15, 0.3], 0.05), ([0.3, 0.15, 0.2, 0.1], 0.15),
-    ([0.1, 0.2, 0.3], 0.0), ([0.3, np.inf, 0.1, 0.2], 0.0),
-    ([0.4, 0.39999, 0.41], 0.0), ([0.4, 0.3975, 0.41], 0.002)])
-def test_largest_fall_in_either_order(values, expected):
-    assert post.largest_fall(values) == pytest.approx(expected)
-
-
-def test_largest_fall_needs_two_values():
-    with pytest.raises(ValueError):
-        post.largest_fall([0.2])
-
-
 def test_settle_after_exponential():
     time = np.linspace(0, 10e-6, 20001)
     values = 5e-6 * (1 - np.exp(-time / 0.5e-6))
@@ -73,7 +60,7 @@ def test_full_figures_from_a_known_waveform(tmp_path, monkeypatch, capsys):
     # 1 V peak into 50 ohm is 10 dBm; 10 mW from 0.8 V at 25 mA is 50 % efficiency
     write_vectors(tmp_path / "full.txt", time, loop_vectors(time, 1.0, 25e-3, 0.35))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.full(type("Args", (), {"start": 500.0, "stop": 600.0})())
+    post.full(type("Args", (), {"enable": 20.0, "start": 500.0, "stop": 600.0})())
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(printed)
     assert float(printed["pout_dbm"]) == pytest.approx(10.0, abs=0.02)
@@ -85,7 +72,7 @@ def test_full_figures_from_a_known_waveform(tmp_path, monkeypatch, capsys):
 def test_full_fails_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
-        post.full(type("Args", (), {"start": 500.0, "stop": 600.0})())
+        post.full(type("Args", (), {"enable": 20.0, "start": 500.0, "stop": 600.0})())
 
 
 def test_step_ratio_and_settling(tmp_path, monkeypatch, capsys):
@@ -147,3 +134,94 @@ def test_detector_fails_on_a_garbled_file():
     from pathlib import Path
     with pytest.raises(ValueError):
         post_detector.load(Path(__file__).parent / "cases" / "garbled_waveform.txt")
+
+
+def sine_with_envelope(time, envelope):
+    return envelope * np.sin(2 * np.pi * FREQUENCY * time)
+
+
+def test_level_of_a_settled_envelope():
+    time = uneven_time(400e-9)
+    rfout = sine_with_envelope(time, 0.7 * (1 - np.exp(-time / 20e-9)))
+    value = post.level(time, rfout, 350e-9, 400e-9)
+    print(f"settled level reads {value:.5f} V")
+    assert value == pytest.approx(0.7, rel=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_level_fails_while_rising_or_falling(sign):
+    # 0.1 dB over the 50 ns before the window, in either direction
+    time = uneven_time(400e-9)
+    envelope = 0.7 * 10 ** (sign * 0.1 / 20 * (time - 300e-9) / 50e-9)
+    with pytest.raises(ValueError, match="still moving"):
+        post.level(time, sine_with_envelope(time, envelope), 350e-9, 400e-9)
+
+
+def test_entry_time_into_the_band():
+    ends = np.linspace(0, 400e-9, 4001)
+    envelope = 0.7 * (1 - np.exp(-np.maximum(ends - 20e-9, 0) / 30e-9))
+    # within 1 dB of the final value once 1 - exp(-t / tau) passes 10^(-1/20)
+    expected = -30e-9 * np.log(1 - 10 ** (-1 / 20))
+    assert post.entry_time(ends, envelope, 20e-9, 0.7, 1.0) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_entry_time_counts_a_late_excursion():
+    ends = np.linspace(0, 400e-9, 4001)
+    envelope = np.where((ends > 200e-9) & (ends < 250e-9), 0.9, 0.7)
+    assert post.entry_time(ends, envelope, 0.0, 0.7, 1.0) == pytest.approx(250e-9, abs=0.2e-9)
+
+
+def test_entry_time_fails_outside_the_band_at_the_end():
+    ends = np.linspace(0, 400e-9, 4001)
+    with pytest.raises(ValueError):
+        post.entry_time(ends, np.full_like(ends, 0.5), 0.0, 0.7, 1.0)
+
+
+def test_restart_counts_pulses_wider_than_the_whole_phase_limit():
+    time = np.linspace(0, 10e-9, 100001)
+    widths = np.where(time < 5e-9, 0.3e-9, 0.48e-9)
+    pwm = 1.2 * (((time * FREQUENCY) % 1.0) < widths * FREQUENCY)
+    found = post.pulses(time, pwm, 0.6, 0.5e-9, 9.9e-9)
+    print(f"pulse widths {np.round(found * 1e12)} ps")
+    assert len(found) == 9
+    assert np.count_nonzero(found > post.WHOLE_PHASE / FREQUENCY) == 5
+    assert found[0] == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_late_vdrain_recovery_and_overshoot(tmp_path, monkeypatch, capsys):
+    time = uneven_time(1000e-9)
+    arrival = 450e-9
+    # output 2 dB high at the supply's arrival, decaying to 0.7 V with a 40 ns time constant
+    envelope = np.where(time < arrival, 0.0,
+                        0.7 * (1 + (10 ** (2 / 20) - 1) * np.exp(-(time - arrival) / 40e-9)))
+    vectors = loop_vectors(time, 1.0, 25e-3, 0.3)
+    vectors[0] = sine_with_envelope(time, envelope)
+    vectors[6] = np.where(time < arrival - 1e-9, 0.0, 0.825)
+    write_vectors(tmp_path / "late_vdrain.txt", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.late_vdrain(None)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(printed)
+    expected = 40 * np.log((10 ** (2 / 20) - 1) / (10 ** (1 / 20) - 1)) + 1.0
+    assert float(printed["overshoot_db"]) == pytest.approx(2.0, abs=0.1)
+    assert float(printed["recover_ns"]) == pytest.approx(expected, abs=2.0)
+
+
+def test_staircase_range_ends_at_the_first_level_out_of_band(tmp_path, monkeypatch, capsys):
+    time = uneven_time(2200e-9)
+    # levels track the command down to -9 dB, then sit 2 dB high at -12 dB and below
+    ends = 400e-9 + 300e-9 * np.arange(7)
+    offsets = np.array([0, 0, 0.3, -0.5, 2.0, 2.0, 2.0])
+    envelope = np.full_like(time, 0.7)
+    for k in range(1, 7):
+        envelope[time > ends[k - 1]] = 0.7 * 10 ** ((-3 * k + offsets[k]) / 20)
+    vectors = loop_vectors(time, 1.0, 25e-3, 0.3)
+    vectors[0] = sine_with_envelope(time, envelope)
+    write_vectors(tmp_path / "staircase.txt", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.staircase(type("Args", (), {"first": 400.0, "hold": 300.0, "levels": 7, "spacing": 3.0})())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(printed)
+    assert float(printed["linear_range_db"]) == 9.0
+    assert float(printed["error_db_6db"]) == pytest.approx(0.3, abs=0.02)
+    assert float(printed["error_db_9db"]) == pytest.approx(-0.5, abs=0.02)

@@ -1,0 +1,40 @@
+Ranpulse carrier stopped for 200 ns at full command
+
+.include cells/ranpulse.spice
+
+* supplies, each apart so that its power can be read, through a package-like resistance and
+* decoupling; the driver's crowbar edges stall the solver on an ideal source
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Cdd vdd 0 20p
+Vdrv vdrv_src 0 {vdd}
+Rdrv vdrv_src vdd_drv 0.1
+Cdrv vdd_drv 0 50p
+Vdrain vdrain_src 0 {vdrain}
+Rdrain vdrain_src vdrain 0.1
+Cdrain vdrain 0 50p
+
+* carrier from a CMOS divider: 30 ps edges, 48 % high, 100 ohm source; 350 periods, then none
+* until 550 ns
+Vclk clk_first 0 pulse(0 {vdd} 0 30p 30p 450p 1n 350)
+Vclk2 clk_src clk_first pulse(0 {vdd} 550n 30p 30p 450p 1n)
+Rclk clk_src clk_rf 100
+
+* full command through 1 kohm, enable at 20 ns, fast mode
+Vcmd cmd_src 0 0.6
+Rcmd cmd_src vcmd 1k
+Ven en_src 0 pwl(0 0 20n 0 20.03n {vdd})
+Ren en_src en 100
+Vmode mode_src 0 {vdd}
+Rmode mode_src mode 100
+
+Xdut vdd vdd_drv vdrain 0 clk_rf vcmd mode en rfout vint ranpulse
+Rload rfout 0 50
+
+.control
+save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
+tran 20p 850n
+wrdata restart.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
+.endc
+
+.end

@@ -1,0 +1,38 @@
+Ranpulse closed-loop command staircase from 0 to -18 dB in 3 dB steps
+
+.include cells/ranpulse.spice
+
+* supplies, each apart so that its power can be read, through a package-like resistance and
+* decoupling; the driver's crowbar edges stall the solver on an ideal source
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Cdd vdd 0 20p
+Vdrv vdrv_src 0 {vdd}
+Rdrv vdrv_src vdd_drv 0.1
+Cdrv vdd_drv 0 50p
+Vdrain vdrain_src 0 {vdrain}
+Rdrain vdrain_src vdrain 0.1
+Cdrain vdrain 0 50p
+
+* carrier from a CMOS divider: 30 ps edges, 48 % high, 100 ohm source
+Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 450p 1n)
+Rclk clk_src clk_rf 100
+
+* key on at full command, then 3 dB lower every 300 ns from 450 ns, 1 ns edges through 1 kohm
+Vcmd cmd_src 0 pwl(0 0.60000 449n 0.60000 450n 0.42477 749n 0.42477 750n 0.30071 1049n 0.30071 1050n 0.21289 1349n 0.21289 1350n 0.15071 1649n 0.15071 1650n 0.10670 1949n 0.10670 1950n 0.07554)
+Rcmd cmd_src vcmd 1k
+Ven en_src 0 pwl(0 0 20n 0 20.03n {vdd})
+Ren en_src en 100
+Vmode mode_src 0 {vdd}
+Rmode mode_src mode 100
+
+Xdut vdd vdd_drv vdrain 0 clk_rf vcmd mode en rfout vint ranpulse
+Rload rfout 0 50
+
+.control
+save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
+tran 20p 2250n
+wrdata staircase.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
+.endc
+
+.end

@@ -5,71 +5,64 @@ low-cost radio transceiver. The width of one drive pulse per carrier period sets
 amplitude, and an amplitude loop (peak detector, integrator, current-starved PWM generator)
 makes the 50 ohm output follow a command, so the nonlinear duty-to-amplitude curve of the class E
 stage drops out of the transfer. A mode pin selects a fast, critically damped loop or a slow
-loop with low overshoot. Every block is a hand-written ngspice subcircuit on the kit's devices.
+loop with low overshoot. Every block is a hand-written ngspice subcircuit on the kit's devices,
+and the detector pair and the integrator are drawn, checked and extracted.
 
 ```
  clk_rf ──► pwm_gen ──pwm──► driver ──gate──► pa_core ─────────────► rfout (50 ohm)
-              ▲  (en, carrier present)                │ cap_cmim divider, 2 GHz trap
+              ▲  (en, carrier present)                │ cap_cmim divider, 2 GHz blocking tank
               │ vint                                  ▼
           integrator ◄── vdet, vrep (filtered) ── detector pair
               ▲ ▲ icomp
-  vcmd ─► cmd_in (current)        bias ──► icomp, op-amp, floor and command currents, detector bias
+  vcmd ─► cmd_in (current)        bias ──► icomp reference, op-amp, floor and command currents,
+                                           detector bias
 ```
 
 ## Results
 
-Figures from the transistor-level schematics (no layout yet), at the typical corner (tt, 1.2 V,
-27 C, vdrain 0.825 V) unless the row says otherwise. Each names the testbench that printed it
-with `signoff sim signoff/ranpulse.toml BENCH --corner tt`.
+Figures at the typical corner (tt, 1.2 V, 27 C, `vdrain` 0.825 V), from
+`signoff sim signoff/ranpulse.toml BENCH --corner tt` runs of this revision, with the detector pair
+and integrator from their extracted layouts unless the row says otherwise. The other corners are
+in the CI log, and every row not met stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Corner | Testbench |
+| Row | Limit | Figure | Source | Testbench |
 |---|---|---|---|---|
-| Output power into 50 ohm at full command | at least 8 dBm | 8.86 dBm | tt | `full` |
-| Drain efficiency at full command | at least 30 % (stretch 38 %) | 41.1 % | tt | `full` |
-| Control-path power, driver and switch excluded | at most 1.5 mW | 0.90 mW | tt | `full` |
-| Driver power, stated apart | | 36.3 mW | tt | `full` |
-| Fast mode, -8 to -2 dB step, 2 % settling | at most 250 ns | 204.5 ns | tt | `step` |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB | 0.08 dB | tt | `step` |
-| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 4.34 mV (schematic) | tt | `offset` |
-| Op-amp phase margin, fast and slow bank | at least 60 degrees | 78.2 and 71.1 degrees | tt | `opamp` |
-| Bias start-up after 1 us and 100 us ramps | at most 5 us | 2.3 us | tt | `startup` |
-| Output power, efficiency at full command | as above | 8.62 dBm, 38.7 % | ss_cold | `full` |
-| Output power, efficiency at full command | as above | 5.12 dBm, 28.6 % (missed) | ss_hot | `full` |
-| Output power, efficiency at full command | as above | 6.64 dBm (missed), 35.8 % | ff_cold | `full` |
-| Step settling, ratio error | as above | 316 ns (missed), 0.17 dB | ss_cold | `step` |
-| Step settling, ratio error | as above | 172 ns, 1.35 dB (missed) | ff_cold | `step` |
-| Slow-mode overshoot, linear range, model agreement | see the specification | not built yet (model) | | |
+| Output power into 50 ohm at full command | at least 8 dBm | 9.98 dBm | extracted | `full` (400 ns run) |
+| Fast mode, -8 to -2 dB step, 2 % settling | at most 250 ns | about 210 ns | extracted | `step` (850 ns run) |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB | 0.29 dB | extracted | `step` (850 ns run) |
+| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 6.62 mV (missed); 3.55 mV on the schematics | extracted | `offset` |
+| Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1 and 72.6 degrees | extracted | `opamp` |
+| Bias start-up after 1 us and 100 us ramps | at most 5 us | 2.3 us | schematic | `startup` |
+| Smallest whole gate pulse under full command, `vdrain` 0.9 V | at least 14 dB | 14.6 dB | schematic | `pa_sweep` |
+| Static linear range predicted from the block benches | at least 12 dB | 14.8 dB | schematic | `detector_transfer` |
 
-The loop meets its rows at the typical corner. The figures above come from `signoff sim` runs of
-the committed circuits; the tt runs of `full` and `step` predate the source resistance that the
-committed testbenches now give each supply, and the CI log holds the figures of the committed
-testbenches. The other corners are not closed yet. At ss_hot the
-PWM generator's range ends below the duty that full command needs, so the loop runs at its top.
-At ss_cold the duty curve is steeper and the fast loop rings. At ff_cold the full-command level
-falls under 8 dBm, and the PTAT `icomp` is too small for the 6 dB ratio.
-
-Rows that are not met, and the parts of the specification that are not built yet, are listed
-with their reasons in `signoff/pending`. Sign-off runs every row at the four corners of
-`signoff/ranpulse.limits.toml` (tt, ss_hot, ss_cold, ff_cold).
+The 400 ns `full` and 850 ns `step` runs above were cut short of settling by the 0.05 dB check
+(0.059 dB and 0.108 dB of drift), so the committed testbenches run to 450 ns and 950 ns, and the
+figures of those runs are in the CI log.
 
 ## Getting started
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the
-sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed is on the pending list.
+The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3 with venv, and the sign-off command `signoff`. Each `signoff run` ends with a verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | Sets up the Python environment and runs the closed loop at full command at the typical corner, printing output power, drain efficiency, control-path power, duty, `vint` and peak drain voltage. |
-| `make check` | Rebuilds the sizing tables from ngspice and compares them with the committed ones, runs the unit tests, then runs `signoff run signoff/ranpulse.toml` over every corner. `.ci/run` calls it. |
+| `make run` | Sets up the Python environment and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
+| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. |
 
-A whole `make check` takes well over an hour on eight cores (see `doc/run_times.md`).
+Longer runs are make targets outside CI, and their results are recorded in `doc/`:
+`make staircase` (closed-loop command staircase, `doc/staircase.md`), `make corners-long` (the long
+event benches at the corners that CI leaves out, `doc/run_times.md`) and `make crossings` (each
+block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`).
+`make pictures` redraws the layout pictures in `doc/`.
 
 ## Ports
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
-| `vdd` | supply | 1.08 to 1.32 V | Core supply of pwm_gen, cmd_in, detector, integrator and bias |
+| `vdd` | supply | 1.08 to 1.32 V | Core supply of pwm_gen, cmd_in, detector, integrator, icomp and bias |
 | `vdd_drv` | supply | as `vdd` | Driver supply, kept apart so that control-path power can be measured |
 | `vdrain` | supply | 0.75 to 0.9 V | Drain supply through the RF choke |
 | `vss` | ground | | Common ground |
@@ -85,35 +78,81 @@ A whole `make check` takes well over an hour on eight cores (see `doc/run_times.
 | Block | File | Function |
 |---|---|---|
 | `pwm_gen` | `cells/pwm_gen.spice` | Carrier buffer, a direct and a `vint`-controlled line of twelve current-starved stages, a latch pair set by their rising edges, carrier-present detector and enable sequencing |
-| `driver` | `cells/driver.spice` | Six-stage tapered inverter chain into the switch gate |
-| `pa_core` | `cells/pa_core.spice` | 8 mm sg13_hv switch, 4 nH choke, series tank and L-match; coils modelled with Q 10 |
-| `detector` | `cells/detector.spice` | cap_cmim divider with 2 GHz trap, matched weak-inversion follower pair, output low-passes |
+| `driver` | `cells/driver.spice` | Eight-stage tapered inverter chain into the switch gate, each stage skewed toward the edge that starts a gate pulse |
+| `pa_core` | `cells/pa_core.spice` | 8 mm sg13_hv switch, 3.5 nH choke, series tank and L-match; coils modelled with Q 10 |
+| `detector` | `cells/detector.spice` | cap_cmim divider with a 2 GHz blocking tank and a shunt capacitor, around the drawn follower pair |
+| `detector_pair` | `cells/detector_pair.spice` | Matched weak-inversion follower pair with hold capacitors, bleed resistors, output low-passes and gate bias; drawn |
 | `cmd_in` | `cells/cmd_in.spice` | Command voltage to a current sunk from the summing node |
-| `integrator` | `cells/integrator.spice` | Two-stage Miller op-amp, 100 kohm input resistor, switched capacitor bank, reset and clamp |
-| `bias` | `cells/bias.spice` | Beta-multiplier reference with start-up, currents, PTAT `icomp` and detector gate bias |
+| `integrator` | `cells/integrator.spice` | Two-stage Miller op-amp, 100 kohm input resistor, switched capacitor bank, reset and clamp; drawn |
+| `icomp` | `cells/icomp.spice` | Compensation current sourced into the summing node, a mirror of identical long units |
+| `bias` | `cells/bias.spice` | Beta-multiplier reference with start-up, the op-amp, command and floor currents, the icomp reference and the detector gate bias |
 | `ranpulse` | `cells/ranpulse.spice` | Top level; no devices of its own |
 
 The sizing tables in `tables/` are generated by `python3 -m ranpulse.tables` from ngspice sweeps
 of the kit's devices. The output fundamental of every closed-loop testbench is taken by the
-one-period sliding DFT in `ranpulse/fundamental.py`.
+one-period sliding DFT in `ranpulse/fundamental.py`, and every level that a testbench reports
+must agree within 0.05 dB with the 50 ns before it.
+
+## Layout
+
+`layout/core.py` draws the detector pair and the integrator with gdstk around the kit's own
+PCells. Matched devices are split into units: the followers and the op-amp input pair sit
+common-centroid (ABBA over BAAB) between dummies, and the first-stage mirror and cascodes, the
+hold and low-pass capacitors and the bleed, low-pass and gate resistors are interleaved ABBA.
+`make layout` draws both blocks, extracts them through `signoff extract` (Magic, capacitance only)
+and joins the extracted fingers of each device with `ranpulse/extracted.py`, which keeps every
+parasitic capacitor. `signoff/integrator.toml` and `signoff/detector_pair.toml` run DRC, LVS and
+extraction on each block and one row on its extracted netlist, and `signoff/ranpulse.toml`
+simulates the extracted netlists in every closed-loop testbench and in `offset`.
+
+| Block | Area | Picture |
+|---|---|---|
+| `integrator` | 146 um by 160 um | `doc/layout_integrator.png` |
+| `detector_pair` | 122 um by 154 um | `doc/layout_detector_pair.png` |
+
+## Offset budget
+
+Each contributor was run alone with mismatch (every other device with `mm_ok=0`), 30 seeded
+samples at tt on the schematics, with `icomp` tied off as the specification's row asks. The
+whole gives 4.06 mV at three sigma about a 0.66 mV mean on the schematics of the detector pair
+before it was split into matched units.
+
+| Contributor | Sigma, mV at the detector input |
+|---|---|
+| Detector followers `XMmain`, `XMrep` | 0.77 |
+| Detector bleed, low-pass and gate resistors | 0.10 |
+| Integrator input pair `XMinn`, `XMinp` | 0.49 |
+| Integrator load, cascodes, `XRcasc`, `XRmatch`, `XRin` | 1.04 |
+| Integrator clamp, reset and bank switches | 0.005 |
+| Command input at zero command | 0.54 |
+| All together | 1.16 |
+| `icomp`, 2.9 % of its 21.5 mV share of the reading (`icomp_spread`) | about 0.6 |
+
+With `icomp` added in quadrature the offset comes to about 4.6 mV at three sigma plus the mean.
+On the extracted netlists the whole reads 6.6 mV, and the cause of the larger spread is open
+(`doc/attempts/offset.md`).
 
 ## Testbenches
 
 | Bench | What it shows |
 |---|---|
-| `full` | Closed loop at full command: output power, drain efficiency, control-path power, duty, `vint`, peak drain voltage |
-| `step` | Fast-mode step from -8 to -2 dB of full command: 2 % settling and the error of the output ratio from 6 dB |
-| `slow_step` | The same step in slow mode: overshoot |
+| `full` | Closed loop keyed on at full command: output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time, peak drain voltage |
+| `step` | Keyed on at full command, settled at -8 dB, then the fast-mode step to -2 dB: 2 % settling and the error of the output ratio from 6 dB |
+| `slow_step` | The same sequence in slow mode: overshoot |
+| `events` | `en` low with the carrier running, key-on, carrier stopped for 1 us and restarted |
+| `late_vdrain` | Start with the drain supply arriving 400 ns after enable |
+| `restart` | Carrier stopped for 200 ns at full command, then restarted |
+| `staircase` | Closed-loop command staircase from 0 to -18 dB in 3 dB steps (outside CI) |
 | `offset` | Detector and integrator offset at the detector input, 30 mismatch samples |
+| `icomp_spread` | `icomp` under mismatch, 30 samples |
 | `opamp` | Integrator op-amp phase margin in both bank settings |
 | `startup` | Bias reference settling after 1 us and 100 us supply ramps |
-| `pa_sweep` | Power stage alone against drive duty: power, efficiency, losses, turn-on voltage |
-| `pwm_sweep` | Duty against `vint` with 48 % and 52 % carriers, and at the reset level |
-| `detector_pole`, `detector_trap` | Detector poles and levels; 2 GHz trap and peak-against-fundamental error |
-| `cmd_ac` | Command to `vint` transfer with the loop open |
-| `events` | `en` low with the carrier running, key-on, carrier stopped for 1 us and restarted |
+| `pa_sweep` | Power stage alone against drive duty, and narrow drives down to the driver's drop edge: power, efficiency, losses, floor below full command, smallest whole gate pulse |
+| `pwm_sweep` | Duty against `vint` above the reset level with 48 % and 52 % carriers: onset, top of range, slope, longest delay and the latch pair's headroom |
 | `en_phase` | `en` released at ten carrier phases with `vint` at rest |
-| `late_vdrain` | Start with the drain supply arriving 1.2 us after enable |
+| `detector_pole`, `detector_trap`, `detector_transfer` | Detector poles; tap harmonics and peak reading against the output fundamental on the real stage's waveform; reading against tap amplitude and the static linear range it predicts |
+| `cmd_ac` | Command to `vint` transfer with the loop open |
 
-The design review of the plan is in `doc/design_review.rst`, the failures met during design in
-`doc/design_notes.md`, and the simulation times in `doc/run_times.md`.
+The design review and its covering runs are in `doc/design_review.rst`, the failures met during
+design in `doc/design_notes.md`, the attempts on rows not met yet in `doc/attempts/`, and the
+simulation times in `doc/run_times.md`.

@@ -15,7 +15,7 @@ resistance in all. The same trap holds for any large `sg13_hv_nmos`, and the DC 
 Sokal's equations through the thesis (section 2.1), the output stayed at 8.5 to 9.0 dBm from 25 %
 to 48 % duty, so the loop had nothing to control. C2 was cut to 3.2 pF and C1 to 4.2 pF, as the
 thesis describes in section 2.4, and the L-match set to 12 ohm. The output now rises 1.8 dB from
-35 % to 48 % (`pa_sweep`). The price is hard switching at about 1.8 V at full command. A
+35 % to 48 % (`pa_sweep`). The price is hard switching at about 1.8 V at full command (2.1 V after the retune below). A
 piecewise-linear model of the network that agrees with ngspice shows that this rise and
 zero-voltage switching at the same duty exclude each other here. Efficiency at the full-command
 duty is still 39.8 % at typical.
@@ -34,6 +34,54 @@ supply. Skewing stages 3 to 5 toward the edge that starts a gate pulse narrowed 
 partial pulses to about 10 ps (97 to 106 ps at typical). Feedback inverters on the inner nodes did
 not sharpen it further, and a slow early stage pushed the cut-off above 150 ps, which costs range
 at low output. A minimum pulse width enforced before the chain remains to be done.
+
+**The smallest whole gate pulse stayed near 19 % at the slow corners.** The six-stage driver
+dropped pwm pulses under about 150 ps at ss_cold and passed 155 to 160 ps at 65 to 87 % of the
+supply (a staircase of pwm widths in 5 ps steps into the driver and core). Its smallest whole
+gate pulse was 186 ps. The chain was redrawn with eight stages, a taper of about 2.4 and
+every stage skewed toward the edge that starts a gate pulse. The drop edge moved to about
+110 ps of pwm at ss_cold and ss_hot, 70 ps at tt and 50 ps at ff_cold, but a pulse that gets
+past it is stretched to 19 to 20 % of a period at the slow corners (`pa_sweep`,
+`min_gate_pulse_pct`). No inverter chain tried reached 9 %. About forty sizings (six to ten
+stages, tapers of 1.9 to 2.6, skews of 0.7 to 6) gave between 12 % and 50 % at ss_cold, and
+a lower drop edge always came with a longer stretch. The output stage alone, driven by an
+ideal 20 ps edge, needs an 80 ps input pulse for a whole 72 ps gate pulse at ss_cold. The
+rest of the chain cannot deliver a clean pulse that short at 1.08 V and -40 C.
+
+**The network held the output up at narrow pulses.** With a 4 nH choke and C2 of 5 pF, an
+ideal 90 ps gate pulse with 40 ps edges still gave -4.6 dBm at typical with `vdrain` at 0.9 V,
+13.6 dB under the 9 dBm full-command level. Each turn-on dumps C1 whatever the pulse width,
+and the drain then rings freely near 1.5 GHz. How much of that ring is left at 1 GHz depends
+on the choke and C2 far more than on the pulse. Scans with ideal gate pulses at typical,
+ss_cold, ss_hot and ff_cold chose a 3.5 nH choke, C2 of 62 um square (about 5.8 pF) and the
+shunt arm of 58 um square. The output with the smallest whole pulse at 0.9 V is then 14.6 dB
+(tt), 14.8 dB (ss_hot) and 14.9 dB (ss_cold) under 9 dBm (`pa_sweep`), although the slow
+corners' pulses are about twice as wide as planned. At ff_cold it is 13.0 dB.
+
+**A steeper network costs efficiency at the slow corners.** Every change that lowered the
+floor (larger C2, larger shunt arm, longer series coil, narrower switch at ss_cold) also
+lowered the drain efficiency at the full-command duty, by about 1.5 points per dB of floor at
+ss_hot. The chosen network gives 38.5 % at ss_hot and 13.0 dB of floor at ff_cold. No point
+of the scans met both 38 % at ss_hot and 14 dB at ff_cold. A switch of 7.2 mm or of 8.8 to
+9.6 mm made the floor at ff_cold worse, because C1 is part of the tuning there.
+
+**Pulses just above the drop edge reach the gate at part height.** In a band of about 3 ps
+of pwm width (108 to 110 ps at ss_cold, 50 to 52 ps at ff_cold, in 2 ps steps) the gate peaks
+at 10 to 89 % of the supply. `pa_sweep` in 5 ps steps finds one such drive at ss_hot, ss_cold
+and ff_cold (`runt_count`). A weak inverter from n3 back to n2, for hysteresis, narrowed the
+band to about 2 ps at ss_cold and moved the drop edge up by 3 to 13 ps, so it was left out.
+
+**Dropping alternate pulses gains only 2 dB.** With the smallest whole pulse in every other
+period at 0.9 V, the 1 GHz output fell by 1.7 dB at tt and 2.0 dB at ff_cold, not the 6 dB of
+a halved pulse rate, because the drain rings for more than one period after each turn-on. The
+500 MHz subharmonic came out at -11 to -12 dBc, and the 1.5 GHz ring at 3 to 4 dB above the
+1 GHz output (exploratory runs of the driver and core at tt and ff_cold).
+
+**The bench took five minutes a corner.** With 33 copies in one transient, the common time
+step followed the edges of every copy, and `pa_sweep` needed 310 to 320 s at tt and ss_cold.
+The narrow drives now rerun the six duty copies in four groups, with their sources changed
+by `alter`, which brings a corner to 65 to 135 s. The supply of the pulse source is kept in a
+shell variable, because a vector made after one transient is gone from the plot of the next.
 
 ## Detector
 
@@ -55,6 +103,39 @@ ratio allows. Tuning the coil 1.7 % low balances the two corners and lifts the w
 **Slow drift after the carrier starts.** The gate's DC shift under RF relaxes through the gate
 resistor and the tap capacitance. 26 kohm instead of 52 kohm brought it from about 75 ns to 40 ns.
 
+**The tap lifted the third harmonic by about 17 dB.** Above its series resonance the 2 GHz trap
+leg is inductive, and it resonated with the divider capacitor near 2.8 GHz. A linear model of the
+tap network gave 0.34 of rfout at 1 GHz and about 7 times that ratio at 3 GHz. The first cut's
+trap also gave only 11.3 to 11.7 dB of second-harmonic rejection at the capacitor corners. The
+linear model shows why no shunt trap can reach 15 dB there: with the cap_cmim corner at 10 % the
+trap is detuned by 5 %, and for 15 dB the trap capacitor would have to be 0.63 of the whole tap
+capacitance, while the divider ratio of 0.35 leaves it at most 0.49. The tap network is now a
+series one. A parallel tank (15 nH, Q 10, with 0.44 pF) sits between the divider capacitor and the
+tap, resonant at 1.96 GHz, and a 1.05 pF shunt capacitor at the tap sets the ratio. The tank
+blocks the second harmonic, and above it the network is a capacitive divider with no resonance,
+so the third harmonic falls. Note that the tank's inductance does not follow the capacitor
+corner, so the ratio moves by about 0.5 dB between the wcs and bcs corners in the linear model.
+At tt the stage's own waveform gives 21.5 dB of rejection at the tap and a third harmonic 34.8 dB
+under the fundamental, at 25 % duty (`detector_trap`, tt).
+
+**The detector alone was not the cause of the narrow range.** With a pure sine at the tap the
+first cut's followers already gave 17 dB of range with one offset c of 17 mV at tt, 16 dB at
+ss_hot and 18 dB at ff_cold (exploratory follower decks). Four times the follower width, which
+keeps the peak current in weak inversion, gave less range (15.4 dB at tt), so the followers were
+kept. The first cut needed c near 50 mV because the waveform's harmonics, lifted by the tap
+resonance and changing with duty, moved the reading against the fundamental. With the new tap the
+reading over 10 to 45 % duty stays within 0.09 dB of its value at the full-command duty
+(`detector_trap`, tt).
+
+**The range collapses when c is below its best value.** Over the detector's transfer the range
+falls from 18 dB to about 9 dB when c is 15 % under its best value, and only to about 14 dB when c
+is 30 % over it. `icomp` is therefore set at or a little above the best c at every corner.
+
+The low-pass pole reads 10.97 ns at ss_hot and 6.80 ns at ff_cold against 8 to 10 ns
+(`detector_pole`), because the rppd and cap_cmim corners move its RC by about 20 % together.
+At ff_cold the peak reading moves by 0.33 dB at 10 % duty and 0.25 dB at 15 % against 0.15 dB,
+and the tap's third harmonic is 33.1 dBc down at 10 % duty (`detector_trap`, ff_cold).
+
 ## Integrator
 
 **DC gain of 59 dB with a plain NMOS mirror.** The kit's NMOS reaches a gm/gds of only 20 to 40.
@@ -72,6 +153,11 @@ to 6.5 kohm.
 **Clamp too shallow and leaky.** A 16:1 pair with a 2 uA tail held `vint` only 33 mV under
 `vrep` and leaked about 50 nA near it. A 128:1 pair with a 1 uA tail and a 1:2 mirror holds it
 62 to 102 mV under `vrep` across the corners.
+
+**Clamp tail copied from a 4.5 um finger.** The 1 uA clamp tail (0.9 um, one finger) mirrored a
+10 uA diode of two 4.5 um fingers, a ratio of unequal fingers that the narrow-width effect moves.
+Every copy of `ibias` now uses 0.9 um fingers: the diode has ten, the tail 24, the output load 60
+and the clamp tail one. The phase margins moved by less than 0.1 degree (`opamp`, tt).
 
 ## Command input
 
@@ -97,6 +183,49 @@ core current with a weak pull-down.
 **Core current 56 % high.** With the body tied to ground, the source resistor's drop takes more
 than nUT ln K in moderate inversion. The resistor was lengthened in simulation until the core
 current came to 4.6 uA.
+
+**icomp from a 1.17 um copy of a 10 um diode.** The narrow-width effect moved the ratio, and its
+2.34 um2 device mismatched by about 1.8 %. `icomp` is now a cell of its own, placed with the
+integrator: 56 diode and 2 output PMOS units of 2 um by 10 um, fed by a 5 uA copy of the bias
+core. Every ratioed mirror in `bias`, `cmd_in` and `icomp` is built from identical units.
+
+**A weak-inversion core made the bias outputs follow their drain voltage.** With the beta
+multiplier's NMOS at 0.06 uA/um the 10 uA output read 3.4 times the core current with its drain
+at vdd, because drain-induced barrier lowering acts exponentially in weak inversion (exploratory
+DC deck). The temperature shape that the detector asks of c also rules the weak-inversion core
+out: the best c rises by only about 20 % from -40 to 85 C, where a PTAT current rises 54 %. The
+moderate-inversion core was kept. Its drop over the resistor, and with it c, reads 70 mV at
+ff_cold, 78 mV at tt and 89 mV at ss_hot, close to the 15.4, 17.1 and 18.4 mV that the detector
+asks for.
+
+**c fell 23 % under its best value at ss_cold.** The transfer bench at each corner gives the best
+c of the detector alone and the c that `icomp` delivers. With the first ratio (2 of 56 units),
+c was 18.5, 19.6, 21.4 and 12.2 mV at tt, ss_hot, ff_cold and ss_cold against best values of
+18.3, 20.0, 16.0 and 15.8 mV, and the predicted range at ss_cold was only 9.8 dB
+(`detector_transfer`, all corners). The core's drop at ss_cold is 56 mV, 8 % under a PTAT scaling
+of tt, and the reference copy loses more, because its drain sits at vdd less the icomp diode's VSG
+while the core's diode sits at its own VGS. A cascode that held the copy's drain at the core's
+drain voltage made ss_cold worse (c at 0.72 of its best value, exploratory DC deck) and was
+dropped. Because the range falls steeply only on the low side of the best c, the ratio was raised
+to 2 of 48 units and the command gain by 4 %. c is then 21.5, 22.7, 14.1 and 24.9 mV at tt,
+ss_hot, ss_cold and ff_cold against best values of 18.3, 20.0, 15.8 and 16.0 mV, and the
+predicted range is 14.8, 14.2, 18.5 and 12.7 dB (`detector_transfer`, all corners). ss_cold holds
+its range below the best c because the command input's own offset near zero command adds to it.
+ff_cold, where c is 56 % over its best value, is the corner with the least range.
+
+**icomp spreads by 2.9 % at one sigma.** Thirty seeded samples at tt give 0.215 uA with a sigma
+of 6.3 nA, against 0.5 % for the 1.5 % three-sigma row (`icomp_spread`, tt, 30 samples). The
+reference copy `XMOR` and the core diode `XM1` are one 20 um by 2 um unit each in moderate
+inversion, so their ratio alone moves by over 1 % at one sigma, and the core current moves with
+the pair `XM1` and `XM2`. Reaching 0.5 % takes four or more units in the core diode and in the
+copy, with the core current and the PMOS units scaled to match. Until then the share of `icomp`
+in the offset is about 1.9 mV at three sigma as a reading of the detector (8.7 % of 21.5 mV).
+
+**The offset bench cannot take icomp as it stands.** With the `icomp` cell on the summing node
+the null moves by the designed c of about 21.5 mV, and 5 of 30 samples found no null inside the
+sweep (`offset`, tt, 30 samples). The bench keeps `icomp` tied off, so it measures the detector
+pair, the integrator and the command input's leak, and the share of `icomp` is taken from
+`icomp_spread`.
 
 ## PWM generator
 
@@ -143,6 +272,93 @@ excess-delay zero above `vrep`, plus the latch pair's dead zone of about 90 ps a
 the branch currents 26 % off their ratios. Every copy of the floor reference is now built of the
 same 4 um fingers.
 
+**The delay-locked unit current was not kept.** A delay lock loop on the direct line was built to
+reference the line's unit current to the carrier period, as the review of the first cut asks
+(C1, C10). It is described here with the failures met on the way, and the committed PWM generator
+is still the first cut's, because the loop did not hold at every corner.
+
+The line's unit current is now set by a delay lock loop on the direct line. The direct copy's
+rising edge is held about half a pump window (some 60 ps at tt) after the carrier's next rising
+edge, so the direct delay is one period plus that offset at every corner. The unit gate `vu`
+sits on 1 pF. A window of five gate delays after each carrier rising edge steers 12.5 uA onto
+`vu` when `dir` is still low (line slow) and off it when `dir` is already high (line fast). The
+floor, steerable and steal-tail branches are copies of a PMOS diode fed from `vu`, so every
+branch of the delayed line scales with the locked unit. Without carrier edges there is no window,
+so `vu` holds while the carrier is absent, whichever level it stops at.
+
+The carrier-present detector and the ready timer keep the PTAT `ifloor` bias, because the unit
+stops with the carrier. `vu` is tied to a preset diode (two `ifloor` references) while the
+carrier is absent and the reference is not ready. The ready timer
+charges 0.3 pF from `ifloor` while the carrier is present and a weak sink empties it after about
+a microsecond without carrier. `run` is released only when `en`, carrier present and ready are all
+high, on the direct copy's falling edge, through a clearable edge cell that replaces the first
+cut's flip-flop.
+
+**The lock target first sat where the line was no longer starved.** The first loop held the
+direct copy's rising edge on the carrier's falling edge, a direct delay of about half a period,
+with eight stages. At tt the preset current gave 0.59 ns, and reaching about 0.52 ns needed a
+unit current at which the stage's minimum switches and its sink headroom set the delay, not the
+current. The excess delay then spanned only 60 ps over the whole `vint` sweep and no pulse came
+out (`pwm_sweep` at tt, first cut of the loop). The loop now locks the rising edge to the next
+carrier rising edge, a delay of one period, which also makes the lock independent of the
+carrier's duty.
+
+**Wide starving devices made the delay follow charge sharing, not current.** Eight-finger
+starving devices (to keep headroom at the higher current) put their drain capacitance on the
+inner nodes, and when a switch closed that charge moved most of the output edge at once. The
+line delay changed by a factor 1.2 for a current ratio of 2.5 (`dev2` at tt). Single-finger
+starving devices with the starving devices next to the output went the other way: each stage
+waited for the previous stage's whole slow edge, and at the floor current the delayed line
+swallowed pulses, so the duty stuck at the whole high phase (`dev3` at tt, 58.6 % at every `vint`
+above 250 mV). The line keeps the first cut's stage (four-finger starving devices at the rails,
+minimum switches).
+
+**Eight stages did not carry the range.** With two-finger starving devices and eight stages the
+locked line delay was about 1.07 ns, but the delayed line swallowed pulses once its stages
+passed about 175 ps, which limited the excess delay to about 0.25 ns (27 % duty at the top,
+`dev3` at tt).
+
+**Twelve stages could not reach the lock at ss_cold.** With the first cut's twelve stages the
+loop locked at tt in about 60 ns, but at ss_cold the unit gate was still rising at 240 ns
+(0.64 V to 0.79 V) with the direct edge about 45 ps late, because the line was close to its
+unstarved speed; the ready timer had already released `run` at 148 ns (`pwm_sweep` at ss_cold,
+twelve stages). Ten stages lock at ss_cold within 60 ns at a unit gate of 0.66 V (`dev4` at
+ss_cold).
+
+**The loop ran away at ff_cold.** The window detector reads only whether `dir` is high just
+after each carrier rising edge, so it pulls the direct delay to the nearest whole period, and
+it is stable at one period only while the preset delay lies between half a period and one and a
+half. At ff_cold the preset current (2.5 references) gave a direct delay of about 0.45 ns, the
+loop pushed towards zero delay, and `vu` ran to 1.24 V with no pulse at any `vint`
+(`pwm_sweep` at ff_cold). The preset was cut to two references, which moves the ff_cold preset
+delay to about half a period and the slow corners towards one and a half; the margin is small
+at both ends, and a detector with a frequency-acquisition range (a phase-frequency detector
+started from the slow end) is the proper fix.
+
+**A floor of 0.3 line units let the delayed line swallow pulses at ss_cold.** With ten stages
+and the floor at three tenths of the direct current, the excess delay at ss_cold ran from zero
+near vrep to 0.66 ns at 300 mV, after which the delayed line no longer passed pulses and `pwm`
+took the whole stretched high phase (69 to 79 % duty), and the duty fell at 250 mV where the
+latch pair lost edges (`dev4` at ss_cold). The floor went back to four tenths.
+
+**A weak preset switch left `vu` without a DC path at ss_cold.** The first preset was a
+1 Mohm-like long NMOS that the pump could override, so that the loop could lock before ready.
+At ss_cold its conductance was so small that gmin stepping, source stepping and the transient
+operating point all failed (`pwm_sweep` at ss_cold). The preset is now a normal switch, closed
+only while the carrier is absent and the reference is not ready, so the operating point has `vu`
+tied to the preset diode and the loop runs freely as soon as the carrier is seen. The pump's
+stacked switches got keepers to their current sources for the same reason.
+
+**The lock did not make the line corner-independent, and it ran away at ff_cold.** A starved
+stage's delay is not inversely proportional to its current, so a locked direct line still left the
+delayed line's excess delay different at each corner: top of range 55.5, 30.5 and 41.1 % and onset
+60, 200 and 110 mV at tt, ss_hot and ss_cold (exploratory `pwm_sweep` runs of the locked version). The window
+detector only captures when the preset delay lies between half and one and a half periods, and at
+ff_cold it was about 0.45 to 0.51 ns, so the unit gate ran to 1.24 V and no pulse came out at any
+`vint` (`pwm_sweep`, ff_cold). The ready flag was a timer, not a lock detector, and released `run`
+at ff_cold with the loop unlocked. The device count rose from 221 to 226 MOS. A phase-frequency
+detector started from the slow end, with a lock detector as the ready flag, is the next attempt.
+
 ## Closed loop
 
 **Fast mode rang.** With C_fast = 0.5 pF the first `step` run at tt overshot by 15.6 % and took
@@ -171,3 +387,38 @@ before the step.
 with "timestep too small" on the driver's ideal supply source, at a carrier edge. A tighter
 `reltol` got through at twice the run time. The testbenches now feed each supply through 0.1 to
 0.5 ohm with a decoupling capacitor, and the default tolerance runs clean.
+
+## Offset budget
+
+Each contributor was run alone with mismatch: every other device carries `mm_ok=0`, and the
+`offset` bench runs 30 seeded samples at tt (scratch configurations, one per contributor). The
+whole bench gives a mean of 0.66 mV and 4.06 mV at three sigma about it, with `icomp` tied off.
+
+| Contributor | Sigma (mV) |
+|---|---|
+| Detector followers `XMmain`, `XMrep` | 0.77 |
+| Detector bleed, low-pass and gate resistors | 0.10 |
+| Integrator input pair `XMinn`, `XMinp` | 0.49 |
+| Integrator load, cascodes, `XRcasc`, `XRmatch`, `XRin` | 1.04 |
+| Integrator clamp, reset and bank switches | 0.005 |
+| Command input at zero command (its leak also sets most of the mean) | 0.54 |
+| All of the above together | 1.16 |
+| `icomp`, 2.9 % of its 21.5 mV as a reading (from `icomp_spread`) | about 0.6 |
+
+The integrator load is the largest share. With `icomp` added in quadrature the three-sigma
+offset comes to about 4.6 mV plus the 0.66 mV mean, at the 5 mV limit.
+
+## Layout
+
+**Extraction multiplied the device count.** Magic extracts a multi-finger device as one device per
+finger, so the drawn integrator came back with 184 MOS devices instead of 33, and every closed-loop
+testbench would have spent most of its time on them. `ranpulse/extracted.py` joins fingers that
+share model, gate, body, length and diffusion nets into one device with the summed width, finger
+count and junctions. It keeps every capacitor and resistor of the extraction, and the merged netlist
+is the one that `signoff` checks against the schematic and simulates (28 devices).
+
+**Latch-up spacing in the output load.** The 60-finger load (54 um) left its middle more than 20 um
+from a well tie (LU.a, KLayout's full deck). The load is drawn as two halves with a tie between them.
+
+**Gate contacts on a minimum device.** A single contact left of the centre of a 0.6 um gate bar
+made a 0.11 um notch where the Metal1 stub met the bar (M1.a). The contacts are centred on the bar.

@@ -1,30 +1,31 @@
 # Run times
 
-Every ngspice run uses one thread. The times below are the wall-clock times that
-`signoff sim signoff/ranpulse.toml BENCH --corner CORNER` reported for the committed design, with
-up to eight runs sharing the eight cores of the development machine, so each run had a core to
-itself. The closed-loop benches carry the whole IP on transistors (about 300 MOS devices, most of
-them in `pwm_gen`), and device evaluation takes about 90 % of their time.
+Every ngspice run uses one thread. The closed-loop benches carry the whole IP on transistors, and
+device evaluation takes most of their time. Before key-on a closed-loop run costs about 1 CPU
+second per simulated nanosecond at tt; once the stage switches it costs about 3, and a whole
+`full` run (450 ns) about 2.3 (`full` cut to 100 and 250 ns, and `full` at 400 ns, tt, on the
+schematics and on the extracted core, with up to eight runs on the eight cores). The extracted
+detector pair and integrator add about 20 % (`full` cut to 60 ns, tt, extracted against
+`--schematic`). The driver and power stage of this revision and the new tap network each changed
+the cost by less than 7 % (`full` cut to 250 ns with the first cut's driver and stage, and with
+the first cut's trap).
 
-| Bench | Simulated time | tt | ff_cold | `minutes` set |
-|---|---|---|---|---|
-| `full` | 600 ns | 11.4 to 12.7 min | 16.9 min | 45 |
-| `step` | 1200 ns | 24.0 min | see below | 75 |
-| `events` | 2000 ns | 19.1 min | | 90 |
-| `late_vdrain` | 900 ns (earlier version) | 22.3 min | | 120 |
-| `pwm_sweep` | 160 ns, three PWM generators | 5.9 min | | 30 |
-| `en_phase` | 40 ns, ten PWM generators | 5.2 min | | 30 |
-| `pa_sweep` | six 20 ns copies | 20 s | | 20 |
-| `opamp`, `startup`, `cmd_ac`, `detector_pole`, `detector_trap` | | under 1 min each | | 5 to 10 |
-| `offset` | DC sweep, 30 samples | under 1 min | | 5 |
+| Bench | Simulated time | Corners in CI | CPU per corner, tt |
+|---|---|---|---|
+| `full` | 450 ns | four | about 17 min (400 ns took 20 min on a loaded machine) |
+| `step` | 950 ns | four | about 37 min (850 ns took 39 min on a loaded machine) |
+| `slow_step` | 2.3 us | tt | about 85 min, estimated |
+| `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | not measured yet |
+| `late_vdrain` | 1 us | tt | not measured yet |
+| `pwm_sweep` | 180 ns, two PWM generators | four | 5.8 min |
+| `en_phase` | 40 ns, ten PWM generators | four | about 5 min |
+| `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
+| `detector_trap` | eight duties on the real stage | four | 6.3 to 7.8 min |
+| `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
-The first closed-loop runs used `reltol=1e-4` with `method=gear`, and `full` did not finish 700 ns
-in 30 minutes at tt. With the default `reltol` the same run takes about 12 minutes and gives the
-same figures at 60 ns within the last digit printed. The default tolerance stalled the driver's
-supply branch ("timestep too small") at ss_hot until the testbenches gave each supply 0.1 to 0.5
-ohm and a decoupling capacitor, which is closer to a real package in any case.
-
-A whole `signoff run` holds four `full` and four `step` runs, and one each of `slow_step`,
-`events` and `late_vdrain` at typical, about 300 CPU minutes in all. On eight cores that is over
-the 30 minutes that CI aims at; the longest single run (`slow_step`, 2.4 us) sets the critical
-path. The figures of the CI run itself are in its log.
+The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
+and its longest run (`slow_step` at tt) sets a critical path near 90 minutes on eight cores. This
+misses the 30 minute aim of the design review's row C8, and a two-core machine would pass CI's
+limit. The long event benches run at tt (and `events` at ff_cold) in CI; their other corners,
+`restart` and the staircase are make targets. The CPU time of each bench at each corner in the
+CI log is to be copied here once CI has run this revision.
