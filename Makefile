@@ -76,7 +76,7 @@ corners-long: setup
 		2>&1 | tee $(LONG)/events.log
 	signoff sim $(SIGNOFF_CONFIG) late_vdrain --corner ss_hot,ss_cold,ff_cold -j $(CORES) --out $(LONG)/late_vdrain \
 		2>&1 | tee $(LONG)/late_vdrain.log
-	signoff sim $(SIGNOFF_CONFIG) slow_step --corner ss_hot,ss_cold,ff_cold -j $(CORES) --out $(LONG)/slow_step \
+	signoff sim $(SIGNOFF_CONFIG) slow_step --corner tt,ss_hot,ss_cold,ff_cold -j $(CORES) --out $(LONG)/slow_step \
 		2>&1 | tee $(LONG)/slow_step.log
 	signoff sim $(SIGNOFF_CONFIG) restart --corner ss_cold,ff_cold -j $(CORES) --out $(LONG)/restart \
 		2>&1 | tee $(LONG)/restart.log

@@ -52,7 +52,7 @@ the row stands in ``signoff/pending``.
      - serious
      - Command enters as a current from ``cmd_in`` at the summing node; the detector pair
        stays symmetric.
-     - ``cmd_ac`` (slope of vint over vcmd); ``slow_step``.
+     - ``cmd_ac`` (slope of vint over vcmd); ``slow_step`` by ``make corners-long``.
    * - R6
      - With ``en`` high and no carrier, ``vint`` winds to its rail, and the first pulses
        after the carrier returns drive the drain near 4.8 V.

@@ -14,7 +14,7 @@ the first cut's trap).
 |---|---|---|---|
 | `full` | 450 ns | four | about 17 min (400 ns took 20 min on a loaded machine) |
 | `step` | 950 ns | four | about 37 min (850 ns took 39 min on a loaded machine) |
-| `slow_step` | 2.3 us | tt | about 85 min, estimated |
+| `slow_step` | 2.3 us | none, `make corners-long` | about 85 min, estimated |
 | `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | not measured yet |
 | `late_vdrain` | 1 us | tt | not measured yet |
 | `pwm_sweep` | 180 ns, two PWM generators | four | 5.8 min |
@@ -24,8 +24,9 @@ the first cut's trap).
 | `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
 The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
-and its longest run (`slow_step` at tt) sets a critical path near 90 minutes on eight cores. This
+and with `slow_step` in it the critical path came near 120 minutes on eight cores, because
+`signoff` starts the runs of the specification's rows first and `slow_step` only after them. This
 misses the 30 minute aim of the design review's row C8, and a two-core machine would pass CI's
-limit. The long event benches run at tt (and `events` at ff_cold) in CI; their other corners,
-`restart` and the staircase are make targets. The CPU time of each bench at each corner in the
+limit. `events` runs at tt and ff_cold and `late_vdrain` at tt in CI; `slow_step`, the other
+corners of the event benches, `restart` and the staircase are make targets. The CPU time of each bench at each corner in the
 CI log is to be copied here once CI has run this revision.
