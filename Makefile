@@ -49,7 +49,7 @@ pictures: setup
 build: tables layout
 
 # closed loop at full command at the typical corner
-run: setup
+run: setup layout
 	signoff sim $(SIGNOFF_CONFIG) full --corner tt
 
 test: setup

@@ -20,25 +20,32 @@ and the detector pair and the integrator are drawn, checked and extracted.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C, `vdrain` 0.825 V), from
-`signoff sim signoff/ranpulse.toml BENCH --corner tt` runs of this revision, with the detector pair
-and integrator from their extracted layouts unless the row says otherwise. The other corners are
-in the CI log, and every row not met stands in `signoff/pending` with its reason.
+Figures from the clean-clone CI run of this revision (`signoff run signoff/ranpulse.toml`), with
+the detector pair and integrator simulated from their extracted layouts unless the row says
+otherwise. tt is 1.2 V, 27 C and `vdrain` 0.825 V. Every row not met stands in `signoff/pending`
+with its reason.
 
-| Row | Limit | Figure | Source | Testbench |
-|---|---|---|---|---|
-| Output power into 50 ohm at full command | at least 8 dBm | 9.98 dBm | extracted | `full` (400 ns run) |
-| Fast mode, -8 to -2 dB step, 2 % settling | at most 250 ns | about 210 ns | extracted | `step` (850 ns run) |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB | 0.29 dB | extracted | `step` (850 ns run) |
-| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 6.62 mV (missed); 3.55 mV on the schematics | extracted | `offset` |
-| Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1 and 72.6 degrees | extracted | `opamp` |
-| Bias start-up after 1 us and 100 us ramps | at most 5 us | 2.3 us | schematic | `startup` |
-| Smallest whole gate pulse under full command, `vdrain` 0.9 V | at least 14 dB | 14.6 dB | schematic | `pa_sweep` |
-| Static linear range predicted from the block benches | at least 12 dB | 14.8 dB | schematic | `detector_transfer` |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
+|---|---|---|---|---|---|---|---|
+| Output power at full command | at least 8 dBm | 9.99 dBm | not settled, 5.7 dBm and rising | not settled (rings) | 9.95 dBm | extracted | `full` |
+| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.1 % | not settled | not settled | 44.7 % | extracted | `full` |
+| Driver power, stated apart | | 38.8 mW | | | 51.2 mW | extracted | `full` |
+| Overall efficiency, driver included | | 16.1 % | | | 13.5 % | extracted | `full` |
+| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 0.91 mW | | | 1.21 mW | extracted | `full` |
+| Key-on at full command, to within 1 dB | at most 250 ns | 167 ns | not settled | not settled | 147 ns | extracted | `full` |
+| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 217 ns | -8 dB level not settled | -8 dB level not settled | -8 dB level not settled | extracted | `step` |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.26 dB | | | | extracted | `step` |
+| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 6.6 mV (missed); 3.5 mV on the schematics | | | | extracted | `offset` |
+| Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1, 72.6 | 85.3, 75.6 | 84.2, 77.6 | 80.3, 67.8 | extracted | `opamp` |
+| Predicted static linear range | at least 12 dB (stretch 15) | 14.8 dB | 14.2 dB | 18.5 dB | 12.7 dB | schematic tap network, extracted pair | `detector_transfer` |
+| Predicted full-command level | at least 9 dBm | 10.1 dBm | 9.8 dBm | 8.98 dBm (missed) | 10.2 dBm | schematic tap network, extracted pair | `detector_transfer` |
+| Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
 
-The 400 ns `full` and 850 ns `step` runs above were cut short of settling by the 0.05 dB check
-(0.059 dB and 0.108 dB of drift), so the committed testbenches run to 450 ns and 950 ns, and the
-figures of those runs are in the CI log.
+The slow corners miss because the PWM generator is still the first cut's, whose line current is
+PTAT: at ss_hot the loop winds to the top of the line's range, and at ss_cold the duty curve is
+twice as steep (362 %/V against 159 %/V at tt, `pwm_sweep`) and the latch pair loses edges at the
+top of the range. The carrier-referenced line that the design review calls for (row C1) is not
+built yet.
 
 ## Getting started
 
@@ -49,7 +56,7 @@ the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | Sets up the Python environment and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
+| `make run` | Sets up the Python environment, draws and extracts the core, and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
 | `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. |
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:

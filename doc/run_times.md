@@ -24,7 +24,7 @@ the first cut's trap).
 | `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
 The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
-and with `slow_step` in it the critical path came near 120 minutes on eight cores, because
+and with `slow_step` in it the critical path would have come near 120 minutes on eight cores, because
 `signoff` starts the runs of the specification's rows first and `slow_step` only after them. This
 misses the 30 minute aim of the design review's row C8, and a two-core machine would pass CI's
 limit. `events` runs at tt and ff_cold and `late_vdrain` at tt in CI; `slow_step`, the other
