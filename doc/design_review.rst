@@ -105,9 +105,8 @@ the row stands in ``signoff/pending``.
      - serious
      - The longest excess delay is a fixed fraction of the carrier period, short of a period
        by more than the latch pair's simulated clear and recovery time at every corner.
-     - ``late_vdrain`` at tt in CI and at ss_cold by ``make corners-long`` (``vint`` at its
-       top before the drain supply arrives); ``pwm_sweep`` headroom between the longest
-       excess delay and a period.
+     - ``pwm_sweep`` headroom between the longest excess delay and a period, and delayed
+       edges kept, at every corner; ``late_vdrain`` by ``make corners-long``.
    * - F3
      - The driver drops short pulses whole, so the output jumps from zero to a smallest level
        near -11 dB. At a -12 dB command the loop hunts, while a model that interpolates its
@@ -206,5 +205,6 @@ the row stands in ``signoff/pending``.
        still 2.2 dB high 500 ns later.
      - serious
      - ``vint`` clamped just above the top of the PWM range.
-     - ``late_vdrain`` at tt in CI and at ss_cold by ``make corners-long``: within 1 dB of
-       the full-command level within 300 ns of the supply, never more than 1 dB above it.
+     - ``late_vdrain`` by ``make corners-long`` until the clamp is built and the bench gains a
+       reference copy at the full-command level: within 1 dB of that level within 300 ns of
+       the supply, never more than 1 dB above it, at tt and ss_cold.

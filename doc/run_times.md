@@ -15,18 +15,17 @@ the first cut's trap).
 | `full` | 450 ns | four | about 17 min (400 ns took 20 min on a loaded machine) |
 | `step` | 950 ns | four | about 37 min (850 ns took 39 min on a loaded machine) |
 | `slow_step` | 2.3 us | none, `make corners-long` | about 85 min, estimated |
-| `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | not measured yet |
-| `late_vdrain` | 1 us | tt | not measured yet |
+| `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | about 40 min |
+| `late_vdrain` | 1 us | none, `make corners-long` | about 43 min (CI of this revision, before it left CI) |
 | `pwm_sweep` | 180 ns, two PWM generators | four | 5.8 min |
 | `en_phase` | 40 ns, ten PWM generators | four | about 5 min |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
-| `detector_trap` | eight duties on the real stage | four | 6.3 to 7.8 min |
+| `detector_trap` | eight duties on the real stage | four | over 25 min with eight runs on the machine (it timed out at 25 minutes in CI); 6.3 to 7.8 min alone before the detector pair was split and the driver grew |
 | `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
 The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
 and with `slow_step` in it the critical path would have come near 120 minutes on eight cores, because
 `signoff` starts the runs of the specification's rows first and `slow_step` only after them. This
 misses the 30 minute aim of the design review's row C8, and a two-core machine would pass CI's
-limit. `events` runs at tt and ff_cold and `late_vdrain` at tt in CI; `slow_step`, the other
-corners of the event benches, `restart` and the staircase are make targets. The CPU time of each bench at each corner in the
-CI log is to be copied here once CI has run this revision.
+limit. `events` runs at tt and ff_cold in CI; `slow_step`, the other
+corners of the event benches, `restart` and the staircase are make targets. The CPU times of `full`, `step`, `events` and `late_vdrain` above are from the clean-clone CI run of this revision, read off its process list; the per-corner times of the other benches were not collected.
