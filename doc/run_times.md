@@ -20,7 +20,7 @@ the first cut's trap).
 | `pwm_sweep` | 180 ns, two PWM generators | four | 5.8 min |
 | `en_phase` | 40 ns, ten PWM generators | four | about 5 min |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
-| `detector_trap` | eight duties on the real stage | four | over 25 min with eight runs on the machine (it timed out at 25 minutes in CI); 6.3 to 7.8 min alone before the detector pair was split and the driver grew |
+| `detector_trap` | eight duties on the real stage | four | 34 to 49 min with up to eight runs on the machine (it timed out at 25 minutes in CI and now has 100); 6.3 to 7.8 min before the detector pair was split and the driver grew |
 | `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
 The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
