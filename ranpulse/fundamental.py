@@ -8,8 +8,8 @@ import numpy as np
 POINTS_PER_PERIOD = 64
 
 
-def load_waveform(path, column=1):
-    """Read an ngspice wrdata file and return time and one signal column."""
+def load_table(path, columns):
+    """Read an ngspice wrdata file of exactly `columns` vectors; return time and the value columns."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no waveform file {path}")
@@ -17,9 +17,9 @@ def load_waveform(path, column=1):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: unreadable waveform ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] < 2 * column:
-        raise ValueError(f"{path}: too few rows or columns for signal {column}")
-    time, values = data[:, 0], data[:, 2 * column - 1]
+    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
+        raise ValueError(f"{path}: too few rows or columns for {columns} signals")
+    time, values = data[:, 0], data[:, 1:2 * columns:2]
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise ValueError(f"{path}: waveform holds NaN or infinite values")
     steps = np.diff(time)
@@ -31,6 +31,12 @@ def load_waveform(path, column=1):
     if np.count_nonzero(keep) < 2:
         raise ValueError(f"{path}: waveform has a single time point")
     return time[keep], values[keep]
+
+
+def load_waveform(path, column=1):
+    """Read an ngspice wrdata file and return time and one signal column."""
+    time, values = load_table(path, column)
+    return time, values[:, column - 1]
 
 
 def sliding(time, values, frequency, points=POINTS_PER_PERIOD):

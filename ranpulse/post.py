@@ -22,12 +22,9 @@ WHOLE_PHASE = 0.45
 def load(name, signals):
     """Read a wrdata file of several vectors and return time and a dict of the named signals."""
     path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    columns = {}
-    for index, signal in enumerate(signals, start=1):
-        time, values = fundamental.load_waveform(path, column=index)
-        columns[signal] = values
+    time, values = fundamental.load_table(path, len(signals))
     print(f"read {path}: {len(time)} points, {time[-1] * 1e9:.0f} ns", file=sys.stderr)
-    return time, columns
+    return time, {signal: values[:, index] for index, signal in enumerate(signals)}
 
 
 def mean_over(time, values, start, stop):

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from ranpulse import fundamental
+
 CARRIER = 1e9
 PERIOD = 1.0 / CARRIER
 DUTY_RESOLUTION = 1e-3
@@ -30,28 +32,15 @@ EN_PHASE_COPIES = 10
 def load(name, signals):
     """Read a wrdata file once and return time and a dict of the named signals."""
     path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    if not path.is_file():
-        raise FileNotFoundError(f"no waveform file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable waveform ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(signals):
-        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(signals)}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: waveform holds NaN or infinite values")
-    time = data[:, 0]
-    steps = np.diff(time)
-    if np.any(steps < 0):
-        raise ValueError(f"{path}: time runs backwards")
-
-    # keep the last of repeated time points, which ngspice writes at breakpoints
-    keep = np.append(steps > 0, True)
-    if np.count_nonzero(keep) < 2:
-        raise ValueError(f"{path}: waveform has a single time point")
-    columns = {signal: data[keep, 2 * index + 1] for index, signal in enumerate(signals)}
-    print(f"read {path}: {np.count_nonzero(keep)} points, {time[-1] / NS:.0f} ns", file=sys.stderr)
-    return time[keep], columns
+    if path.is_file():
+        # the file must hold exactly these signals, not more
+        with open(path) as handle:
+            width = len(handle.readline().split())
+        if width != 2 * len(signals):
+            raise ValueError(f"{path}: {width} columns, expected {2 * len(signals)}")
+    time, values = fundamental.load_table(path, len(signals))
+    print(f"read {path}: {len(time)} points, {time[-1] / NS:.0f} ns", file=sys.stderr)
+    return time, {signal: values[:, index] for index, signal in enumerate(signals)}
 
 
 def mean_over(time, values, start, stop):
