@@ -197,6 +197,24 @@ def crossing(duties, levels, target):
     raise ValueError(f"{target} is not reached at the longest duty ({duties[-1]:g} %)")
 
 
+def full_command_figures(table):
+    """Duty that gives full command and the stage's figures there, by name.
+
+    Empty when even the longest duty stays below full command: a stage that
+    cannot reach it has no full-command duty, and the rows that read these
+    figures then have no value, which fails them.
+    """
+    duties = list(table)
+    levels = [table[duty]["pout_dbm"] for duty in duties]
+    if max(levels) < FULL_COMMAND_DBM:
+        return {}
+    duty_full = crossing(duties, levels, FULL_COMMAND_DBM)
+    figures_full = {"duty_full_pct": duty_full}
+    for name in ("drain_eff_pct", "driver_power_mw", "gate_duty_pct"):
+        figures_full[f"{name}_full"] = at_duty(duties, [table[duty][name] for duty in duties], duty_full)
+    return figures_full
+
+
 def at_duty(duties, values, duty):
     order = np.argsort(duties)
     return float(np.interp(duty, np.asarray(duties, dtype=float)[order], np.asarray(values, dtype=float)[order]))
@@ -227,12 +245,12 @@ def main():
             table[duty] = values
 
         # find the full-command duty and the stage's figures there
-        duties = list(table)
-        duty_full = crossing(duties, [table[duty]["pout_dbm"] for duty in duties], FULL_COMMAND_DBM)
-        print(f"duty_full_pct = {duty_full:.2f}")
-        for name in ("drain_eff_pct", "driver_power_mw", "gate_duty_pct"):
-            value = at_duty(duties, [table[duty][name] for duty in duties], duty_full)
-            print(f"{name}_full = {value:.4f}")
+        at_full = full_command_figures(table)
+        if not at_full:
+            progress(f"the longest duty stays below {FULL_COMMAND_DBM} dBm, so the figures at full "
+                     "command are not printed and their rows get no value")
+        for name, value in at_full.items():
+            print(f"{name} = {value:.4f}")
 
         # classify the narrow drives, all at the top of the vdrain range
         records = []

@@ -99,6 +99,20 @@ def test_full_command_duty_must_be_bracketed():
         post_pa.crossing([25, 48], [2.0, 8.9], 9.0)
 
 
+def test_full_command_figures_at_the_crossing_or_none():
+    levels = {25: 2.0, 30: 5.0, 35: 8.0, 40: 10.0, 45: 11.0, 48: 11.5}
+    table = {duty: {"pout_dbm": level, "drain_eff_pct": duty, "driver_power_mw": 2 * duty,
+                    "gate_duty_pct": duty + 5} for duty, level in levels.items()}
+    at_full = post_pa.full_command_figures(table)
+    assert at_full["duty_full_pct"] == pytest.approx(37.5)
+    assert at_full["drain_eff_pct_full"] == pytest.approx(37.5)
+    assert at_full["driver_power_mw_full"] == pytest.approx(75.0)
+    # a stage that never reaches full command gives no full-command figures at all
+    for record in table.values():
+        record["pout_dbm"] -= 3.0
+    assert post_pa.full_command_figures(table) == {}
+
+
 def test_narrow_file_round_trip(tmp_path):
     time = uneven_time(post_pa.NARROW_STOP_S)
     signals = narrow_signals(time, 100e-12, SUPPLY, 0.2)
