@@ -136,8 +136,12 @@ before it was split into matched units.
 | `icomp`, 2.9 % of its 21.5 mV share of the reading (`icomp_spread`) | about 0.6 |
 
 With `icomp` added in quadrature the offset comes to about 4.6 mV at three sigma plus the mean.
-On the extracted netlists the whole reads 6.6 mV, and the cause of the larger spread is open
-(`doc/attempts/offset.md`).
+On the extracted netlists the same 30 seeds read 6.6 mV, because ngspice deals its draws in
+netlist order and the extracted instances come in another order, so each seed draws other
+samples. One of them catches the command input sinking 49 nA at zero command, which reads 8.5 mV.
+With equal draws the two netlists agree within 0.011 mV. Over 260 samples on both netlists the
+whole gives 4.8 mV, and the command input's rare zero-command tail, which 30 samples seldom show,
+adds about 0.5 mV of it (`doc/attempts/offset.md`).
 
 ## Testbenches
 
