@@ -44,7 +44,7 @@ into the summing node.
 
 The spread of the design itself was measured over seeds 1 to 130 on each netlist. The schematic
 gives 4.20 mV (mean 0.69 mV, sigma 1.17 mV) and the extracted netlists 5.31 mV (mean 0.62 mV,
-sigma 1.56 mV). Windows of 30 consecutive seeds range from 3.5 to 4.6 mV on the schematic and from
+sigma 1.56 mV). Windows of 30 consecutive seeds, one starting every tenth seed, range from 3.5 to 4.6 mV on the schematic and from
 3.3 to 7.1 mV on the extracted netlists. All 260 samples together give 4.79 mV, and 4.29 mV
 without the ten `cmd_in` samples. The schematic's 3.5 mV was a favourable draw. The design sits
 at the limit, and any change of instance order (a redrawn block, for example) moves the 30-seed
