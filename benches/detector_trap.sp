@@ -2,8 +2,6 @@ Detector trap on the stage's waveform
 
 .include cells/detector.spice
 
-.options method=gear reltol=1e-4
-
 * power and bias the blocks
 Vdd vdd 0 {vdd}
 Vdrain vdrain 0 {vdrain}

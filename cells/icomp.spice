@@ -3,7 +3,7 @@
 .subckt icomp iref_comp icomp vdd vss
 
 * PMOS mirror of identical 2 um by 10 um units, long for matching
-XMD iref_comp iref_comp vdd vdd sg13_lv_pmos w=96u l=10u ng=48 $ diode, 48 units take the 5 uA reference
+XMD iref_comp iref_comp vdd vdd sg13_lv_pmos w=120u l=10u ng=60 $ diode, 60 units take the 5 uA reference
 XMO icomp iref_comp vdd vdd sg13_lv_pmos w=4u l=10u ng=2 $ two units, 0.21 uA at tt into the summing node; sets c at 1.1 to 1.2 times the best value at tt and ss_hot
 
 Cwire_icomp icomp vss 10f $ wire-load estimate

@@ -173,6 +173,15 @@ gate made a pole at 6 MHz inside the crossover. The source resistor is now 22.5 
 output mirror, which puts that pole at 24 MHz, and the degenerated input stage crosses over near
 9 MHz without giving up slew rate.
 
+**Mismatch could turn the follower on at zero command.** `XMC` is held off at zero command only
+by the systematic offset that the second stage gives the first (`XMS` wider than `XML2` at the same
+current). With `XMS` four times `XML2` that was about -12 mV at `vhalf`, against 5 mV sigma of
+random offset from the 8 um2 load pair, so about one sample in 25 sank 12 to 49 nA into the summing
+node and read up to 8.5 mV at the detector input (`offset`, seed 25 on the extracted core). The
+load pair is now twice the area and `XMS` eight times `XML2`, which gives about -19 mV against
+3.5 mV sigma. The deeper offset also moves the command's zero, so `icomp` was reduced to match
+(`detector_transfer`, tt).
+
 ## Bias
 
 **Start-up never released.** The first start-up circuit sensed the NMOS gate with an inverter,

@@ -9,6 +9,7 @@ input, within 5 mV at three sigma of 30 seeded samples, on the extracted core (`
 | 2 | Detector pair with its resistors and capacitors in matched units, integrator with unit fingers in every copy of `ibias`, schematics. | 3.55 mV (mean 0.8 mV, sigma 0.94 mV) | `signoff sim signoff/ranpulse.toml offset --corner tt --samples 30 --schematic` |
 | 3 | The same circuits on the merged Magic extraction of the drawn detector pair and integrator. | 6.62 mV (sigma 1.90 mV); 5.2 mV with only the detector pair extracted and 4.2 mV with only the integrator extracted | `signoff sim signoff/ranpulse.toml offset --corner tt --samples 30`, and two scratch configurations that extract one block each |
 | 4 | Integrator mirror `XMdiode`, `XMmirror` at 22.4 um by 4 um (90 um2, same W/L) in the schematic and the drawing. DRC and LVS clean, fast and slow phase margin 81.6 and 77.0 degrees at tt, 79.0 and 74.4 at ff_cold. Not kept, because seed 25 still fails and the nominal offset rose. | 6.06 mV (sigma 1.59 mV); seed 25 still reads 7.5 mV. The mirror alone falls from 1.00 to 0.41 mV sigma, but the nominal offset rises from 0.68 to 0.89 mV | `signoff sim signoff/ranpulse.toml offset --corner tt`, `signoff run signoff/integrator.toml` |
+| 5 | `cmd_in` load pair `XML1`, `XML2` at 8 um by 2 um (16 um2, twice the area) and `XMS` at eight times `XML2` instead of four, which deepens the systematic offset that holds `XMC` off at zero command from about -12 to -19 mV at `vhalf`. The command's zero moves up by the same amount, which takes about 43 nA off `i_cmd` at every command, so the `icomp` diode grew from 48 to 60 units (0.21 to 0.17 uA). Kept. | 4.73 mV over the CI's 30 seeds (mean 0.6 mV, sigma 1.37 mV), seed 25 now 4.3 mV; 4.35 mV over 300 seeds (mean 0.57 mV, sigma 1.26 mV), largest sample 4.3 mV. `detector_transfer` at tt: predicted range 15.7 dB (14.8 before), full-command level 10.19 dBm | `signoff sim signoff/ranpulse.toml offset --corner tt`, the same with `--samples 300 -j 2`, and `detector_transfer --corner tt`, all on the extracted core |
 
 ## Cause
 
@@ -67,3 +68,9 @@ Without `cmd_in` mismatch the extracted core gives 3.76 mV over 130 seeds. The m
   to 0.9 mV sigma. The 130-seed runs of attempt 4 cannot confirm this, because they draw other
   samples again: 3.91 mV without `cmd_in` mismatch (3.76 mV before) and 4.63 mV with it (5.31 mV
   before).
+
+## Where it stands
+
+Attempt 5 meets the row with the command input's tail gone. The spread of the rest is still about
+1.3 mV sigma, so the 3 mV aim is not reached. The integrator mirror of attempt 4, with the nominal
+offset set back, is the next step.
