@@ -35,7 +35,7 @@ with its reason.
 | Key-on at full command, to within 1 dB | at most 250 ns | 167 ns | not settled | not settled | 147 ns | extracted | `full` |
 | Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 217 ns | -8 dB level not settled | -8 dB level not settled | -8 dB level not settled | extracted | `step` |
 | Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.26 dB | | | | extracted | `step` |
-| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 6.6 mV (missed); 3.5 mV on the schematics | | | | extracted | `offset` |
+| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 4.73 mV (4.35 mV over 300 samples) | | | | extracted | `offset` |
 | Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1, 72.6 | 85.3, 75.6 | 84.2, 77.6 | 80.3, 67.8 | extracted | `opamp` |
 | Predicted static linear range | at least 12 dB (stretch 15) | 14.8 dB | 14.2 dB | 18.5 dB | 12.7 dB | schematic tap network, extracted pair | `detector_transfer` |
 | Predicted full-command level | at least 9 dBm | 10.1 dBm | 9.8 dBm | 8.98 dBm (missed) | 10.2 dBm | schematic tap network, extracted pair | `detector_transfer` |
@@ -136,12 +136,14 @@ before it was split into matched units.
 | `icomp`, 2.9 % of its 21.5 mV share of the reading (`icomp_spread`) | about 0.6 |
 
 With `icomp` added in quadrature the offset comes to about 4.6 mV at three sigma plus the mean.
-On the extracted netlists the same 30 seeds read 6.6 mV, because ngspice deals its draws in
-netlist order and the extracted instances come in another order, so each seed draws other
-samples. One of them catches the command input sinking 49 nA at zero command, which reads 8.5 mV.
-With equal draws the two netlists agree within 0.011 mV. Over 260 samples on both netlists the
-whole gives 4.8 mV, and the command input's rare zero-command tail, which 30 samples seldom show,
-adds about 0.5 mV of it (`doc/attempts/offset.md`).
+ngspice deals its seeded draws in netlist order, and the extracted netlists hold other instances in
+another order, so a seed draws other samples on them than on the schematics. With equal draws the
+two agree within 0.011 mV. The command input used to sink up to 49 nA at zero command in about one
+sample in 25, which read up to 8.5 mV. Its load pair was enlarged and its systematic offset
+deepened, and the extracted core now gives 4.73 mV over the 30 seeds of the row and 4.35 mV over
+300 seeds, with a largest sample of 4.3 mV (`signoff sim signoff/ranpulse.toml offset --corner tt`,
+with and without `--samples 300`; `doc/attempts/offset.md`). The icomp share above is still left
+out of the row's bench.
 
 ## Testbenches
 
