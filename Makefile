@@ -74,7 +74,7 @@ corners-long: setup
 	mkdir -p $(LONG)
 	signoff sim $(SIGNOFF_CONFIG) events --corner ss_hot,ss_cold -j $(CORES) --out $(LONG)/events \
 		2>&1 | tee $(LONG)/events.log
-	signoff sim $(SIGNOFF_CONFIG) late_vdrain --corner tt,ss_hot,ss_cold,ff_cold -j $(CORES) --out $(LONG)/late_vdrain \
+	signoff sim $(SIGNOFF_CONFIG) late_vdrain --corner ss_hot,ff_cold -j $(CORES) --out $(LONG)/late_vdrain \
 		2>&1 | tee $(LONG)/late_vdrain.log
 	signoff sim $(SIGNOFF_CONFIG) slow_step --corner tt,ss_hot,ss_cold,ff_cold -j $(CORES) --out $(LONG)/slow_step \
 		2>&1 | tee $(LONG)/slow_step.log

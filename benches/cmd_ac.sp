@@ -8,7 +8,7 @@ Command to vint transfer, loop open
 
 Vdd vdd 0 {vdd}
 Vcmd vcmd 0 dc 0.3 ac 1
-Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd 0 bias
+Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd vdd 0 bias
 Xcomp iref_comp sum vdd 0 icomp
 Vfloor vdd ifloor 0
 Xdet rfout vbias vbias vdet vrep vdd 0 detector

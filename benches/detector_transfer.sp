@@ -4,7 +4,7 @@ Detector transfer
 
 * power and bias the blocks
 Vdd vdd 0 {vdd}
-Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd 0 bias
+Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd vdd 0 bias
 Vint vdd ibias_int 0
 Vfloor vdd ifloor 0
 Xcomp iref_comp comp_out vdd 0 icomp

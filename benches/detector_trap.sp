@@ -7,7 +7,7 @@ Detector trap on the stage's waveform
 * power and bias the blocks
 Vdd vdd 0 {vdd}
 Vdrain vdrain 0 {vdrain}
-Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd 0 bias
+Xbias ibias_int ibias_cmd ifloor iref_comp vbias vdd vdd 0 bias
 Vint vdd ibias_int 0
 Vcmd vdd ibias_cmd 0
 Vfloor vdd ifloor 0

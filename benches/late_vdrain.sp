@@ -1,4 +1,4 @@
-Ranpulse start at full command with the drain supply arriving late
+Ranpulse at full command with the drain supply taken away and brought back
 
 .include cells/ranpulse.spice
 
@@ -10,8 +10,10 @@ Cdd vdd 0 20p
 Vdrv vdrv_src 0 {vdd}
 Rdrv vdrv_src vdd_drv 0.1
 Cdrv vdd_drv 0 50p
-* drain supply ramps up 400 ns after enable, once the loop has wound vint to its top
-Vdrain vdrain_src 0 pwl(0 0 420n 0 470n {vdrain})
+
+* drain supply present for the reference level, gone from 470 ns while vint winds up to the
+* clamp, back by 630 ns on a 50 ns ramp
+Vdrain vdrain_src 0 pwl(0 {vdrain} 450n {vdrain} 470n 0 580n 0 630n {vdrain})
 Rdrain vdrain_src vdrain 0.1
 Cdrain vdrain 0 50p
 
@@ -31,9 +33,9 @@ Xdut vdd vdd_drv vdrain 0 clk_rf vcmd mode en rfout vint ranpulse
 Rload rfout 0 50
 
 .control
-save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
-tran 20p 1000n
-wrdata late_vdrain.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch
+save v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch v(xdut.vrep)
+tran 20p 950n
+wrdata late_vdrain.txt v(rfout) v(vint) v(xdut.xpa.drain) v(xdut.pwm) v(vdd) v(vdd_drv) v(vdrain) vdd#branch vdrv#branch vdrain#branch v(xdut.vrep)
 .endc
 
 .end

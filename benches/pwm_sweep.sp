@@ -15,8 +15,8 @@ Ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})
 Ren en_src en 100
 
 * references from the real bias blocks and detector
-Xbias48 ib48 ic48 if48 icomp48 vbias vdd 0 bias
-Xbias52 ib52 ic52 if52 icomp52 vbias52 vdd 0 bias
+Xbias48 ib48 ic48 if48 icomp48 vbias vdd vdd 0 bias
+Xbias52 ib52 ic52 if52 icomp52 vbias52 vdd vdd 0 bias
 Xdet rfout vbias vbias vdet vrep vdd 0 detector
 Rrf rfout 0 50
 Vsink48 icomp48 0 0.3

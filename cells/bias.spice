@@ -1,6 +1,6 @@
 * Bias reference
 
-.subckt bias ibias_int ibias_cmd ifloor iref_comp vbias vdd vss
+.subckt bias ibias_int ibias_cmd ifloor iref_comp vbias iclamp vdd vss
 
 * beta multiplier, K = 8 in moderate inversion
 XMP1 vn vp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ two 5 um units at 2.5 uA each, the unit of every PMOS copy here
@@ -19,6 +19,7 @@ XMSI vn su vdd vdd sg13_lv_pmos w=1u l=1u $ injector, off once su is near vdd
 XMOI ibias_int vn vss vss sg13_lv_nmos w=40u l=2u ng=2 $ 10 uA for the integrator
 XMOC ibias_cmd vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA for cmd_in
 XMOF ifloor vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA for the PWM floor
+XMOT iclamp vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA for the top clamp of vint
 
 * reference for the icomp cell, which is placed with the integrator
 XMOR iref_comp vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA; its drop over XRb follows the moderate-inversion core, PTAT plus a constant part

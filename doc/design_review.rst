@@ -204,7 +204,10 @@ the row stands in ``signoff/pending``.
      - The integrator winds up at its top rail, so after a late drain supply the output is
        still 2.2 dB high 500 ns later.
      - serious
-     - ``vint`` clamped just above the top of the PWM range.
-     - ``late_vdrain`` by ``make corners-long`` until the clamp is built and the bench gains a
-       reference copy at the full-command level: within 1 dB of that level within 300 ns of
-       the supply, never more than 1 dB above it, at tt and ss_cold.
+     - ``vint_clamp`` sources current into the summing node once ``vint`` passes a
+       threshold referenced to ``vrep``, set by an rppd drop from a copy of the bias, just
+       above the steal pair's full steal.
+     - ``late_vdrain`` at tt and ss_cold: the full-command level is taken before the supply
+       is taken away, and after it returns the output must be within 1 dB of that level
+       within 300 ns and never more than 1 dB above it. ss_hot and ff_cold by
+       ``make corners-long``; ``clamp_sweep`` gives the clamp's start and the full steal.

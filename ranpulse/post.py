@@ -162,19 +162,32 @@ def restart(args):
 
 
 def late_vdrain(args):
-    time, s = load("late_vdrain.txt", LOOP_SIGNALS)
-    final = level(time, s["rfout"], time[-1] - SETTLED_LOOKBACK, time[-1])
-    reached = s["vdrain"] >= 0.95 * s["vdrain"][-1]
-    if not np.any(reached):
-        raise ValueError("drain supply never reached 95 %")
-    arrival = time[np.nonzero(reached)[0][0]]
+    time, s = load("late_vdrain.txt", LOOP_SIGNALS + ["vrep"])
+    removed = args.removed * NS
+    reference = level(time, s["rfout"], removed - SETTLED_LOOKBACK, removed)
+    supply = mean_over(time, s["vdrain"], removed - SETTLED_LOOKBACK, removed)
+
+    # find the supply's return: first below 5 % after removal, then back at 95 %
+    gone = np.nonzero((time >= removed) & (s["vdrain"] < 0.05 * supply))[0]
+    if not gone.size:
+        raise ValueError("drain supply was never taken away")
+    back = np.nonzero((time > time[gone[0]]) & (s["vdrain"] >= 0.95 * supply))[0]
+    if not back.size:
+        raise ValueError("drain supply never came back to 95 %")
+    arrival = time[back[0]]
+    print(f"supply gone at {time[gone[0]] / NS:.1f} ns, back at {arrival / NS:.1f} ns", file=sys.stderr)
+
+    # measure recovery and excess against the reference taken before removal
     ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
-    after = ends >= arrival
+    absent = (time >= removed) & (time < arrival)
+    top = int(np.argmax(np.where(absent, s["vint"], -np.inf)))
     report({
-        "pout_dbm": fundamental.power_dbm(final),
-        "recover_ns": entry_time(ends, envelope, arrival, final, KEYON_BAND_DB) / NS,
-        "overshoot_db": 20 * np.log10(float(np.max(envelope[after])) / final),
-        "vint_top_v": float(np.max(s["vint"][time < arrival])),
+        "pout_dbm": fundamental.power_dbm(reference),
+        "recover_ns": entry_time(ends, envelope, arrival, reference, KEYON_BAND_DB) / NS,
+        "overshoot_db": 20 * np.log10(float(np.max(envelope[ends >= arrival])) / reference),
+        "vint_top_v": float(s["vint"][top]),
+        "vint_top_mv": 1e3 * float(s["vint"][top] - s["vrep"][top]),
+        "vint_full_mv": 1e3 * mean_over(time, s["vint"] - s["vrep"], removed - SETTLED_LOOKBACK, removed),
         "vdrain_peak_v": float(np.max(s["drain"])),
     })
 
@@ -265,8 +278,10 @@ def main():
     parse_stairs.add_argument("--levels", type=int, default=7, help="number of levels")
     parse_stairs.add_argument("--spacing", type=float, default=3.0, help="command step, dB")
     parse_stairs.set_defaults(handler=staircase)
-    for handler in (late_vdrain, startup):
-        sub.add_parser(handler.__name__).set_defaults(handler=handler)
+    parse_late = sub.add_parser("late_vdrain")
+    parse_late.add_argument("--removed", type=float, default=450.0, help="drain supply starts to fall, ns")
+    parse_late.set_defaults(handler=late_vdrain)
+    sub.add_parser("startup").set_defaults(handler=startup)
     args = parser.parse_args()
     try:
         args.handler(args)

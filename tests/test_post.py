@@ -188,23 +188,62 @@ def test_restart_counts_pulses_wider_than_the_whole_phase_limit():
     assert found[0] == pytest.approx(0.3e-9, abs=2e-12)
 
 
-def test_late_vdrain_recovery_and_overshoot(tmp_path, monkeypatch, capsys):
-    time = uneven_time(1000e-9)
-    arrival = 450e-9
-    # output 2 dB high at the supply's arrival, decaying to 0.7 V with a 40 ns time constant
-    envelope = np.where(time < arrival, 0.0,
-                        0.7 * (1 + (10 ** (2 / 20) - 1) * np.exp(-(time - arrival) / 40e-9)))
+def late_vectors(time, envelope, removed=450e-9, back=580e-9):
     vectors = loop_vectors(time, 1.0, 25e-3, 0.3)
     vectors[0] = sine_with_envelope(time, envelope)
-    vectors[6] = np.where(time < arrival - 1e-9, 0.0, 0.825)
+    # supply falls in 20 ns, stays away, then ramps back in 50 ns
+    vectors[6] = np.interp(time, [0, removed, removed + 20e-9, back, back + 50e-9, 1], [0.825, 0.825, 0, 0, 0.825, 0.825])
+    vectors.append(0.3 * np.ones_like(time))
+    return vectors
+
+
+def run_late_vdrain(tmp_path, monkeypatch, capsys, time, vectors):
     write_vectors(tmp_path / "late_vdrain.txt", time, vectors)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.late_vdrain(None)
+    post.late_vdrain(type("Args", (), {"removed": 450.0})())
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(printed)
-    expected = 40 * np.log((10 ** (2 / 20) - 1) / (10 ** (1 / 20) - 1)) + 1.0
-    assert float(printed["overshoot_db"]) == pytest.approx(2.0, abs=0.1)
-    assert float(printed["recover_ns"]) == pytest.approx(expected, abs=2.0)
+    return {name: float(value) for name, value in printed.items()}
+
+
+def test_late_vdrain_against_the_level_before_removal(tmp_path, monkeypatch, capsys):
+    time = uneven_time(950e-9)
+    arrival = 580e-9 + 0.95 * 50e-9
+    # 0.7 V before removal, then 2 dB high at the supply's return, decaying to 0.7 V in 40 ns
+    excess = 10 ** (2 / 20) - 1
+    envelope = np.where(time < 450e-9, 0.7,
+                        np.where(time < arrival, 0.0, 0.7 * (1 + excess * np.exp(-(time - arrival) / 40e-9))))
+    printed = run_late_vdrain(tmp_path, monkeypatch, capsys, time, late_vectors(time, envelope))
+
+    # 0.7 V peak is 6.90 dBm; the excess falls to 1 dB after 40 ns ln(0.259 / 0.122), plus a period
+    expected = 40 * np.log(excess / (10 ** (1 / 20) - 1)) + 1.0
+    assert printed["pout_dbm"] == pytest.approx(6.90, abs=0.02)
+    assert printed["overshoot_db"] == pytest.approx(2.0, abs=0.1)
+    assert printed["recover_ns"] == pytest.approx(expected, abs=2.0)
+
+
+def test_late_vdrain_fails_while_still_wound_up(tmp_path, monkeypatch, capsys):
+    # a loop that stays 2 dB high to the end of the run never recovers, whatever its final level
+    time = uneven_time(950e-9)
+    envelope = np.where(time < 450e-9, 0.7, np.where(time < 630e-9, 0.0, 0.7 * 10 ** (2 / 20)))
+    with pytest.raises(ValueError, match="never enters"):
+        run_late_vdrain(tmp_path, monkeypatch, capsys, time, late_vectors(time, envelope))
+
+
+def test_late_vdrain_fails_when_the_supply_stays(tmp_path, monkeypatch, capsys):
+    time = uneven_time(950e-9)
+    vectors = late_vectors(time, np.full_like(time, 0.7))
+    vectors[6] = np.full_like(time, 0.825)
+    with pytest.raises(ValueError, match="never taken away"):
+        run_late_vdrain(tmp_path, monkeypatch, capsys, time, vectors)
+
+
+def test_late_vdrain_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    from pathlib import Path
+    (tmp_path / "late_vdrain.txt").write_text((Path(__file__).parent / "cases" / "garbled_waveform.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        post.late_vdrain(type("Args", (), {"removed": 450.0})())
 
 
 def test_staircase_range_ends_at_the_first_level_out_of_band(tmp_path, monkeypatch, capsys):

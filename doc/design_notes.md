@@ -159,6 +159,41 @@ to 6.5 kohm.
 Every copy of `ibias` now uses 0.9 um fingers: the diode has ten, the tail 24, the output load 60
 and the clamp tail one. The phase margins moved by less than 0.1 degree (`opamp`, tt).
 
+## Top clamp
+
+`vint_clamp` shifts `vint` down by the drop of a bias copy across `XRshift` and compares it with
+`vrep` in a PMOS pair. Twice the current of the pair's `vrep` side is mirrored against a PMOS copy
+of the whole tail, and only the excess is sourced into the summing node, so the clamp is off by a
+margin of currents rather than by the tail of an exponential. `XRshift` is the value to move when
+the PWM range moves.
+
+**The clamp leaked 4 nA into the summing node.** The first version subtracted the dead zone at
+the NMOS diode of the pair's `vrep` side and turned the excess over through an NMOS mirror into a
+PMOS diode. With the clamp off, that 8 um by 1 um NMOS still leaked about 4 nA at zero gate
+drive (0.4 mV at the detector input), and the kit's NMOS of that size leaks about 10 nA at
+ss_hot. The dead zone now sits on the PMOS diode's node, which a PMOS copy of the tail holds at
+`vdd` until the clamp starts, so the output PMOS has no gate drive and leaks 10 to 60 pA (DC
+sweeps of `vint` at tt and ss_hot, outside the benches).
+
+**One mismatch sample of `offset` moved by 0.45 mV.** `offset` nulls the op-amp with `vint` at
+0.6 V, which is 0.305 V above `vrep` at tt. With the mirrors in weak inversion the clamp's start
+spread by about 15 mV (one sigma, 20 seeded DC sweeps), and one of the 30 samples of `offset` put
+3.6 nA into the summing node. The copies now run in moderate inversion (PMOS fingers 5 um by
+4 um, NMOS 5 um by 10 um), which cut the spread to about 10 mV, and `XRshift` went from 70 to
+79 kohm, which moves the start from 0.34 to 0.36 V above `vrep` at tt. Note that `XRshift` draws
+a steady 5 uA from `vint`, which moves every sample of `offset` by -0.08 to -0.10 mV.
+
+**The output still came back 2.2 dB high.** With the first threshold the clamp held `vint`
+0.39 V above `vrep` (`late_vdrain`, tt), and the output was within 1 dB of its full-command
+level 135 ns after the supply was back at 95 %, against more than 500 ns with no clamp. It
+still peaked 2.18 dB above that level, because the loop's full-command point is only about
+60 mV under the longest duty. On its way down `vint` read 1.8 dB high at 0.31 V above `vrep` and
+1.1 dB at 0.29 V, while the full-command level sits at 0.27 V. The 50 ns supply ramp is much
+faster than the loop, so the excess at the ramp's end is the longest duty's excess whatever
+clamp level lies above the range. A clamp that held the excess under 1 dB would sit about 15 mV
+above the full-command point, inside the working range and inside the clamp's own mismatch.
+This is not mended.
+
 ## Command input
 
 **Zero command leaked 33 nA into the summing node.** The single-stage OTA ran its output into

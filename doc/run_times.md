@@ -16,7 +16,7 @@ the first cut's trap).
 | `step` | 950 ns | four | about 37 min (850 ns took 39 min on a loaded machine) |
 | `slow_step` | 2.3 us | none, `make corners-long` | about 85 min, estimated |
 | `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | about 40 min |
-| `late_vdrain` | 1 us | none, `make corners-long` | about 43 min (CI of this revision, before it left CI) |
+| `late_vdrain` | 950 ns, 110 ns of it without drain supply | tt, ss_cold | about 45 min wall with up to ten runs on the machine (tt, run by hand); the 1 us version took about 43 min in CI |
 | `pwm_sweep` | 180 ns, two PWM generators | four | 5.8 min |
 | `en_phase` | 40 ns, ten PWM generators | four | about 5 min |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
@@ -28,4 +28,4 @@ and with `slow_step` in it the critical path would have come near 120 minutes on
 `signoff` starts the runs of the specification's rows first and `slow_step` only after them. This
 misses the 30 minute aim of the design review's row C8, and a two-core machine would pass CI's
 limit. `events` runs at tt and ff_cold in CI; `slow_step`, the other
-corners of the event benches, `restart` and the staircase are make targets. The CPU times of `full`, `step`, `events` and `late_vdrain` above are from the clean-clone CI run of this revision, read off its process list; the per-corner times of the other benches were not collected.
+corners of the event benches, `restart` and the staircase are make targets. The CPU times of `full`, `step` and `events` above are from the clean-clone CI run of this revision, read off its process list; the per-corner times of the other benches were not collected.
