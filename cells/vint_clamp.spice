@@ -12,7 +12,7 @@ XMshift shift nref vss vss sg13_lv_nmos w=10u l=10u ng=2 $ 5 uA through XRshift
 
 * shift vint down by the threshold
 * XRshift is the one value to move with the PWM range. At tt the clamp starts (0.1 uA) 0.36 V
-* above vrep and gives 2 uA at 0.41 V, just above the steal pair's full steal near 0.38 V. Both
+* above vrep and gives 2 uA at 0.41 V, just above the steal pair's full steal at 0.34 V. Both
 * drops are rppd carrying copies of the same bias, so they track over the corners.
 XRshift vint shift vss rppd w=1u l=304u b=0 $ 79 kohm
 

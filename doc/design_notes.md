@@ -167,6 +167,18 @@ of the whole tail, and only the excess is sourced into the summing node, so the 
 margin of currents rather than by the tail of an exponential. `XRshift` is the value to move when
 the PWM range moves.
 
+| Corner | Start (0.1 uA) | 2 uA | Full steal | Current 50 mV under the start |
+|---|---|---|---|---|
+| tt | 362 mV | 408 mV | 337 mV | 0.08 nA |
+| ss_hot | 384 mV | 444 mV | 366 mV | 0.49 nA |
+| ss_cold | 232 mV | 290 mV | 222 mV | under 0.01 nA |
+| ff_cold | 418 mV | 449 mV | 337 mV | 0.01 nA |
+
+Levels are `vint` above `vrep` from `clamp_sweep`. The clamp starts 10 to 25 mV above the full
+steal at tt and the slow corners and 80 mV above it at ff_cold. With the clamp in place `full`
+at tt reads 9.98 dBm, 43.1 % drain efficiency and 167 ns key-on as before, and 0.93 mW of
+control-path power against 0.91 mW.
+
 **The clamp leaked 4 nA into the summing node.** The first version subtracted the dead zone at
 the NMOS diode of the pair's `vrep` side and turned the excess over through an NMOS mirror into a
 PMOS diode. With the clamp off, that 8 um by 1 um NMOS still leaked about 4 nA at zero gate
@@ -179,20 +191,23 @@ sweeps of `vint` at tt and ss_hot, outside the benches).
 0.6 V, which is 0.305 V above `vrep` at tt. With the mirrors in weak inversion the clamp's start
 spread by about 15 mV (one sigma, 20 seeded DC sweeps), and one of the 30 samples of `offset` put
 3.6 nA into the summing node. The copies now run in moderate inversion (PMOS fingers 5 um by
-4 um, NMOS 5 um by 10 um), which cut the spread to about 10 mV, and `XRshift` went from 70 to
-79 kohm, which moves the start from 0.34 to 0.36 V above `vrep` at tt. Note that `XRshift` draws
+4 um, NMOS 5 um by 10 um), which cut the spread to about 10 mV, and with `XRshift` raised from
+70 to 79 kohm the start sits 0.36 V above `vrep` at tt (0.34 V before). Note that `XRshift` draws
 a steady 5 uA from `vint`, which moves every sample of `offset` by -0.08 to -0.10 mV.
 
 **The output still came back 2.2 dB high.** With the first threshold the clamp held `vint`
 0.39 V above `vrep` (`late_vdrain`, tt), and the output was within 1 dB of its full-command
 level 135 ns after the supply was back at 95 %, against more than 500 ns with no clamp. It
 still peaked 2.18 dB above that level, because the loop's full-command point is only about
-60 mV under the longest duty. On its way down `vint` read 1.8 dB high at 0.31 V above `vrep` and
-1.1 dB at 0.29 V, while the full-command level sits at 0.27 V. The 50 ns supply ramp is much
+60 mV under the longest duty. On the way down the output was 1.8 dB high with `vint` 0.31 V above
+`vrep` and 1.1 dB high at 0.29 V, while the full-command point is 0.27 V. The 50 ns supply ramp is much
 faster than the loop, so the excess at the ramp's end is the longest duty's excess whatever
 clamp level lies above the range. A clamp that held the excess under 1 dB would sit about 15 mV
 above the full-command point, inside the working range and inside the clamp's own mismatch.
-This is not mended.
+With the final threshold `late_vdrain` at tt recovers in 155 ns and peaks 2.23 dB high, with
+`vint` held 0.43 V above `vrep`. This is not mended. At ss_cold the bench takes no figure,
+because the first cut's loop still rings there and its reference level moves by 0.6 dB within
+50 ns at 400 ns.
 
 ## Command input
 
