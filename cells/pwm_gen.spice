@@ -105,34 +105,34 @@ XMP pb pb vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 .subckt pwm_gen clk_rf vint vrep en ifloor pwm run vdd vss
 
-* floor reference, 5 uA sunk by the bias block; L 1 um, and every copy is built of the same 4 um
-* fingers, because narrow-width effects put a 20 um device 26 % off its ratio to an 8 um one
+* floor reference, 5 uA sunk by the bias block; it biases only the carrier-present detector and
+* the line reference's amplifier, preset and timer. Every copy is built of the same 4 um fingers,
+* because narrow-width effects put a 20 um device 26 % off its ratio to an 8 um one
 XMFD ifloor ifloor vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* branch currents in units of the 5 uA reference: floor 1, steerable 4.15, direct 2.5; the floor
-* keeps every stage's swing inside a 48 % carrier's high phase
-XMF1 nline ifloor vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMA na ifloor vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-XMA2 na ifloor vdd vdd sg13_lv_pmos w=1.2u l=1u $ the 0.15 unit of margin, about 20 mV of vint
-XMD ndir ifloor vdd vdd sg13_lv_pmos w=20u l=1u ng=5
+* carrier-referenced unit current for the lines and the steal pair
+Xref carrier ifloor unit ready vdd vss pwm_ref
 
-* vint against vrep: the degenerated pair hands 2.5 units to the steal at vint = vrep and all 5 once
-* vint is about 0.3 V higher. The excess delay crosses zero about 20 mV above vrep, set by a ratio of
-* currents and not a threshold, and the latch pair's dead zone of about 90 ps then holds the duty
-* at zero to about 80 mV above vrep at every corner
-XMT1 s1 ifloor vdd vdd sg13_lv_pmos w=20u l=1u ng=5 $ 2.5 units
-XMT2 s2 ifloor vdd vdd sg13_lv_pmos w=20u l=1u ng=5 $ 2.5 units
-XRD s1 s2 vss rppd w=1u l=46u b=0 $ 12 kohm, with 2/gm near 6 kohm sets about 40 uA/V
-XMP1 vss vint s1 s1 sg13_lv_pmos w=10u l=0.5u $ weak inversion at 11 uA, gm/ID near 28
-XMP2 steal vrep s2 s2 sg13_lv_pmos w=10u l=0.5u $ separate instance matched to XMP1
-XMS1 steal steal vss vss sg13_lv_nmos w=2u l=1u
-XMS2 na steal vss vss sg13_lv_nmos w=2u l=1u $ sinks the steal from the steerable branch
+* branch currents in units of the carrier-referenced unit (5 uA at tt): floor 1, direct 3.25,
+* pair tails 1 each. The floor sets the longest excess delay, and the direct current sets where
+* the excess delay crosses zero, so that the latch pair's dead zone ends 50 to 100 mV above vrep
+XMF1 nline unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMD ndir unit vdd vdd sg13_lv_pmos w=24u l=1u ng=6
+XMD2 ndir unit vdd vdd sg13_lv_pmos w=2u l=1u $ about 0.25 unit of trim on the zero crossing
+XMT1 s1 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMT2 s2 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* what is left of the steerable branch adds to the floor, so the steal clips at the floor
-XMNA na na vss vss sg13_lv_nmos w=1u l=2u
-XMNA2 pr na vss vss sg13_lv_nmos w=1u l=2u
-XMPR pr pr vdd vdd sg13_lv_pmos w=8u l=1u
-XMPR2 nline pr vdd vdd sg13_lv_pmos w=8u l=1u
+* vint against vrep: what the vint side of the degenerated pair carries is added to the floor,
+* so the line current falls from 2.1 to 2.6 units at vrep to exactly the floor once that side is
+* off. The floor then holds even at ss_hot, where the tails run out of headroom near the top of
+* the range and a steal from a steerable branch never reached its clip
+XRD s1 s2 vss rppd w=1u l=70u b=0 $ 18 kohm, with 2/gm near 13 kohm about 30 uA/V
+XMP1 na vint s1 s1 sg13_lv_pmos w=20u l=0.5u $ weak inversion at 5 uA
+XMP2 vss vrep s2 s2 sg13_lv_pmos w=20u l=0.5u $ separate instance matched to XMP1
+XMNA na na vss vss sg13_lv_nmos w=8u l=1u ng=8
+XMNA2 pr na vss vss sg13_lv_nmos w=9u l=1u ng=9 $ 9 to 8 of 1 um fingers
+XMPR pr pr vdd vdd sg13_lv_pmos w=2u l=1u $ small gates, so that the mirror follows a 4 ns step near cut-off
+XMPR2 nline pr vdd vdd sg13_lv_pmos w=2u l=1u
 
 * line and direct bias diodes; the stages copy them at four times
 XMNL nline nline vss vss sg13_lv_nmos w=0.5u l=0.5u
@@ -178,7 +178,7 @@ XCP2 vdd cp2 cap_cmim w=6u l=6u
 Xabsent cp1 cp2 present vdd vss pwm_gen_nor2
 
 * arm on the direct copy's falling edge, clear at once while en is low or the carrier is absent
-Xok en present ok_b vdd vss pwm_gen_nand2
+Xok en present ready ok_b vdd vss pwm_gen_nand3
 Xok2 ok_b ok vdd vss pwm_gen_inv
 Xarm ok dirb ok_b ok arm vdd vss pwm_gen_dff
 Xrun1 arm run_b vdd vss pwm_gen_inv

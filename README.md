@@ -41,11 +41,32 @@ with its reason.
 | Predicted full-command level | at least 9 dBm | 10.1 dBm | 9.8 dBm | 8.98 dBm (missed) | 10.2 dBm | schematic tap network, extracted pair | `detector_transfer` |
 | Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
 
-The slow corners miss because the PWM generator is still the first cut's, whose line current is
-PTAT: at ss_hot the loop winds to the top of the line's range, and at ss_cold the duty curve is
-twice as steep (362 %/V against 159 %/V at tt, `pwm_sweep`) and the latch pair loses edges at the
-top of the range. The carrier-referenced line that the design review calls for (row C1) is not
-built yet.
+The table above was taken with the first cut's PWM generator, whose line current was PTAT. The
+line now runs on a unit current referenced to the carrier period (`pwm_ref`), and the closed-loop
+rows have not been rerun in CI since. The PWM figures of this revision are in the table below
+(`pwm_sweep` at each corner, schematic; tt from `signoff sim`, the other corners from the same
+deck run by hand with each corner's model sections, before the 200 kohm DC path was added).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| First pulse above the reset level, later carrier | at most 100 mV | 80 mV | 130 mV (missed) | 70 mV | 30 mV |
+| First pulse above the reset level, earlier carrier | at least 50 mV | 80 mV | 130 mV | 70 mV | 30 mV (missed) |
+| Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 0 % | 12.8 % (missed) |
+| Slope from 15 to 35 % duty | 119 to 199 %/V | 147 %/V | 110 %/V (missed) | 172 %/V | 268 %/V (missed) |
+| Top of range above the 38 % full-command duty | at least 10 % | 10.1 % | 1.7 % (missed) | 13.5 % | 18.9 % |
+| Period less longest delay and clear time | at least 0 ps | 176 ps | 189 ps | 86 ps | 91 ps |
+| Delayed edges lost, duty falls | none | none | none | none | none |
+
+`full` was rerun on this revision at tt and ss_hot only, with the detector pair and integrator
+extracted, before the reference's sampled node got its 200 kohm DC path. At tt it gives 10.0 dBm, 43.1 % drain efficiency, 1.05 mW of control-path power and a
+key-on of 111 ns. At ss_hot, which the first cut's line could not reach, it gives 9.88 dBm,
+40.6 %, 0.82 mW and 140 ns, at 38.0 % duty. The other corners and the remaining closed-loop
+benches have not been rerun.
+
+The curve's corner spread now comes from the line and the steal pair, not from the unit current.
+At ff_cold the line gives about 1.3 times the excess delay of tt for the same current, and part of
+the steal pair's transconductance is PTAT, so the curve is steeper there and flatter at ss_hot
+(`doc/design_notes.md`).
 
 ## Getting started
 
@@ -85,6 +106,7 @@ block's shortest bench at the crossings of the specification's ranges, `doc/cros
 | Block | File | Function |
 |---|---|---|
 | `pwm_gen` | `cells/pwm_gen.spice` | Carrier buffer, a direct and a `vint`-controlled line of twelve current-starved stages, a latch pair set by their rising edges, carrier-present detector and enable sequencing |
+| `pwm_ref` | `cells/pwm_ref.spice` | Switched-capacitor unit current for the PWM lines (C V f at the carrier, V a third of `vdd`), held while the carrier is stopped, preset from `bias` at power-up, with a ready flag that holds `run` low until it has settled |
 | `driver` | `cells/driver.spice` | Eight-stage tapered inverter chain into the switch gate, each stage skewed toward the edge that starts a gate pulse |
 | `pa_core` | `cells/pa_core.spice` | 8 mm sg13_hv switch, 3.5 nH choke, series tank and L-match; coils modelled with Q 10 |
 | `detector` | `cells/detector.spice` | cap_cmim divider with a 2 GHz blocking tank and a shunt capacitor, around the drawn follower pair |
@@ -156,7 +178,7 @@ On the extracted netlists the whole reads 6.6 mV, and the cause of the larger sp
 | `startup` | Bias reference settling after 1 us and 100 us supply ramps |
 | `pa_sweep` | Power stage alone against drive duty, and narrow drives down to the driver's drop edge: power, efficiency, losses, floor below full command, smallest whole gate pulse |
 | `pwm_sweep` | Duty against `vint` above the reset level with 48 % and 52 % carriers: onset, top of range, slope, longest delay and the latch pair's headroom |
-| `en_phase` | `en` released at ten carrier phases with `vint` at rest |
+| `en_phase` | `en` released at ten carrier phases with `vint` at rest, after the line reference is ready |
 | `detector_pole`, `detector_trap`, `detector_transfer` | Detector poles; tap harmonics and peak reading against the output fundamental on the real stage's waveform; reading against tap amplitude and the static linear range it predicts |
 | `cmd_ac` | Command to `vint` transfer with the loop open |
 

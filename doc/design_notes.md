@@ -274,8 +274,8 @@ same 4 um fingers.
 
 **The delay-locked unit current was not kept.** A delay lock loop on the direct line was built to
 reference the line's unit current to the carrier period, as the review of the first cut asks
-(C1, C10). It is described here with the failures met on the way, and the committed PWM generator
-is still the first cut's, because the loop did not hold at every corner.
+(C1, C10). It is described here with the failures met on the way. It was dropped because the
+loop did not hold at every corner, and the switched-capacitor reference below took its place.
 
 The line's unit current is now set by a delay lock loop on the direct line. The direct copy's
 rising edge is held about half a pump window (some 60 ps at tt) after the carrier's next rising
@@ -357,7 +357,75 @@ detector only captures when the preset delay lies between half and one and a hal
 ff_cold it was about 0.45 to 0.51 ns, so the unit gate ran to 1.24 V and no pulse came out at any
 `vint` (`pwm_sweep`, ff_cold). The ready flag was a timer, not a lock detector, and released `run`
 at ff_cold with the loop unlocked. The device count rose from 221 to 226 MOS. A phase-frequency
-detector started from the slow end, with a lock detector as the ready flag, is the next attempt.
+detector was not tried, because a switched-capacitor reference needs no acquisition range.
+
+**The line's unit current is now a switched-capacitor reference.** `pwm_ref` sinks 20 uA (four
+units) from a node `x` that a 50 fF cap_cmim, switched at the carrier, charges back towards `vdd`
+once a period. An amplifier servoes `x` to two thirds of `vdd` from an rppd divider, so the unit
+is C V f with V a third of `vdd`, and a stage's swing and its current scale together. The sink's
+gate is held on 0.4 pF, and a matched copy feeds the PMOS diode whose gate (`unit`) every branch
+of the lines and the steal pair copies. Two nodes, each recharged by one switch phase and drained
+by 5 uA, see a stopped carrier within about 2 ns. While the carrier is stopped the amplifier's
+tail is off and the sink runs into a dummy diode, so the gate holds. At power-up the gate is
+tied to a quarter-size diode that carries one `ifloor` unit, and a timer on `ifloor` raises
+`ready` after about 19 ns at tt and 30 ns at ss_cold. `run` needs `ready` as well as `en` and
+the carrier. The amplifier runs on 5 uA until `ready` and on 0.3 uA after it. Over the four
+corners the unit is 4.4 to 5.4 uA, against 3.0 to 6.8 uA for `ifloor`, and it moves less than
+0.5 % in the 250 ns after the carrier stops (exploratory transient of the reference with a 150
+period carrier burst, all four corners, deck not kept).
+
+**The first hold lost 8 to 23 % of the unit.** The amplifier was first stopped by the
+carrier-present detector, which takes about 10 ns. In that time the sink emptied `x`, and the
+amplifier slewed the gate down (reference transient, all corners). The reference now has its
+own 2 ns activity detector and runs the amplifier on a 0.3 uA tail once ready. The dummy load
+was then a switch to a diode, which at ss_cold let the sink's drain fall to 50 mV. The sink left
+saturation, its gate took charge from the hold node and the unit fell 16 %. The dummy is now a
+PMOS diode in series with a switch from `vdd`, which keeps the sink's drain near `x`.
+
+**The ready timer never fired at ss_cold.** Its always-on bleed was a 0.5 um by 40 um NMOS with
+its gate at `vdd`, which sank most of the 2.5 uA charge current. The bleed is now a 60 nA mirror
+from the amplifier's bias, so `ready` holds for about 0.7 us without carrier, and the preset
+stays off across a short carrier loss.
+
+**The operating point failed at ss_cold with ten generators.** In `en_phase` at ss_cold, gmin
+and source stepping and the transient operating point all failed, because with the carrier
+static and the amplifier off the sampled node `x` had no DC path. A 200 kohm rppd now ties `x` to
+its target. It carries under 0.1 uA while the loop runs and keeps `x` at its target while the
+carrier is stopped.
+
+**The reference took 50 ns to settle.** With 0.5 pF on the gate and a 2.5 uA tail the loop's
+crossover was near 8 MHz. The gate now has 0.2 pF besides the gates, and the tail is 5 uA until
+`ready`, which puts the crossover near 30 MHz below the sampled node's pole at f/3. The source
+resistors of the sink and its copy lift the gate into the amplifier's output range at ff_cold.
+
+**Onset stayed 200 mV above the reset level with the reference in place.** With the first cut's
+branch currents on the new unit, exploratory `pwm_sweep` runs gave onsets of 200, 300 and 225 mV
+at tt, ss_hot and ss_cold. The direct copy drives more gates than the delayed one, so the excess delay crossed zero
+about 90 mV above `vrep`, and pulses under about 120 ps (145 ps at ss_hot) die in the latch pair.
+The direct line now runs on 3.25 units instead of 2.5, which moves the whole excess-delay curve
+up by about 145 ps.
+
+**The steal never reached its clip at ss_hot.** With `vrep` at 0.35 V and `vdd` at 1.08 V the pair's
+tails run out of headroom near the top of the range, so the steal stopped at 78 to 87 % of the
+tail current and the line stayed 0.2 units above its floor. The top of the range was 31 to 37 %
+(exploratory `pwm_sweep` runs at ss_hot). The steerable branch is gone: what the `vint` side of the pair carries is
+mirrored onto the floor, so the floor is reached when that side cuts off, whatever the tails do.
+
+**The mirror lagged the staircase near cut-off.** With 1 um by 2 um fingers and 8 um PMOS
+diodes, the current added to the floor took tens of nanoseconds to fall below 1 uA, and the
+excess delay still rose at the last 4 ns step (exploratory `pwm_sweep` runs). The mirror now uses 1 um by 1 um NMOS fingers and
+2 um PMOS devices.
+
+**The corners still spread the duty curve.** The carrier reference holds the line's delay per
+unit of current to a few percent at tt, ss_hot and ss_cold, but at ff_cold the same line current
+gives about 1.3 times the excess delay. The steal pair's transconductance also moves, because
+about 40 % of its 31 kohm comes from 2/gm, which is PTAT, and the rest from rppd. The slope is
+147, 172, 268 and 110 %/V at tt, ss_cold, ff_cold and ss_hot, and the onset 80, 70, 30 and
+130 mV (`pwm_sweep` at tt, and its deck run by hand with each corner's model sections). tt and ss_cold meet every PWM row. ff_cold gives pulses at the reset level
+and ss_hot tops out at 39.7 %, so a centred curve misses at both ends. The next step is a steal
+transconductance that does not move with temperature or rppd, for example a switched-capacitor
+degeneration on the same carrier, and a look at why the line is slower per unit current at
+ff_cold. The README lists every figure.
 
 ## Closed loop
 

@@ -12,13 +12,13 @@ the first cut's trap).
 
 | Bench | Simulated time | Corners in CI | CPU per corner, tt |
 |---|---|---|---|
-| `full` | 450 ns | four | about 17 min (400 ns took 20 min on a loaded machine) |
+| `full` | 450 ns | four | about 17 min (400 ns took 20 min on a loaded machine); 21.7 min at tt and 17.2 min at ss_hot with the line reference, both on a loaded machine |
 | `step` | 950 ns | four | about 37 min (850 ns took 39 min on a loaded machine) |
 | `slow_step` | 2.3 us | none, `make corners-long` | about 85 min, estimated |
 | `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | about 40 min |
 | `late_vdrain` | 1 us | none, `make corners-long` | about 43 min (CI of this revision, before it left CI) |
-| `pwm_sweep` | 180 ns, two PWM generators | four | 5.8 min |
-| `en_phase` | 40 ns, ten PWM generators | four | about 5 min |
+| `pwm_sweep` | 180 ns, two PWM generators | four | 7.7 min on a loaded machine, against 6.0 min for the first cut's generator in the same conditions; the line reference takes it from 221 to 277 MOS |
+| `en_phase` | 55 ns, ten PWM generators | four | 12.3 min on a loaded machine (about 5 min at 40 ns with the first cut's generator) |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
 | `detector_trap` | eight duties on the real stage | four | 34 to 49 min with up to eight runs on the machine (it timed out at 25 minutes in CI and now has 100); 6.3 to 7.8 min before the detector pair was split and the driver grew |
 | `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
