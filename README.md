@@ -44,24 +44,28 @@ with its reason.
 The table above was taken with the first cut's PWM generator, whose line current was PTAT. The
 line now runs on a unit current referenced to the carrier period (`pwm_ref`), and the closed-loop
 rows have not been rerun in CI since. The PWM figures of this revision are in the table below
-(`pwm_sweep` at each corner, schematic; tt from `signoff sim`, the other corners from the same
-deck run by hand with each corner's model sections, before the 200 kohm DC path was added).
+(`pwm_sweep` at each corner, schematic). tt is from `signoff sim` on this revision. The other
+corners are from the same deck run by hand with each corner's model sections, before the
+reference's sampled node got its 200 kohm DC path, which at tt cost 0.4 % of top margin.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | First pulse above the reset level, later carrier | at most 100 mV | 80 mV | 130 mV (missed) | 70 mV | 30 mV |
 | First pulse above the reset level, earlier carrier | at least 50 mV | 80 mV | 130 mV | 70 mV | 30 mV (missed) |
 | Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 0 % | 12.8 % (missed) |
-| Slope from 15 to 35 % duty | 119 to 199 %/V | 147 %/V | 110 %/V (missed) | 172 %/V | 268 %/V (missed) |
-| Top of range above the 38 % full-command duty | at least 10 % | 10.1 % | 1.7 % (missed) | 13.5 % | 18.9 % |
-| Period less longest delay and clear time | at least 0 ps | 176 ps | 189 ps | 86 ps | 91 ps |
+| Slope from 15 to 35 % duty | 119 to 199 %/V | 145 %/V | 110 %/V (missed) | 172 %/V | 268 %/V (missed) |
+| Top of range above the 38 % full-command duty | at least 10 % | 9.7 % (missed) | 1.7 % (missed) | 13.5 % | 18.9 % |
+| Period less longest delay and clear time | at least 0 ps | 184 ps | 189 ps | 86 ps | 91 ps |
 | Delayed edges lost, duty falls | none | none | none | none | none |
 
 `full` was rerun on this revision at tt and ss_hot only, with the detector pair and integrator
-extracted, before the reference's sampled node got its 200 kohm DC path. At tt it gives 10.0 dBm, 43.1 % drain efficiency, 1.05 mW of control-path power and a
-key-on of 111 ns. At ss_hot, which the first cut's line could not reach, it gives 9.88 dBm,
-40.6 %, 0.82 mW and 140 ns, at 38.0 % duty. The other corners and the remaining closed-loop
-benches have not been rerun.
+extracted, before the reference's sampled node got its DC path for a stopped carrier. At tt it
+gives 10.0 dBm, 43.1 % drain efficiency, 1.05 mW of control-path power and a key-on of 111 ns. At
+ss_hot, which the first cut's line could not reach, it gives 9.88 dBm, 40.6 %, 0.82 mW and 140 ns,
+at 38.0 % duty. The other corners and the remaining closed-loop benches have not been rerun.
+
+`en_phase` now raises `en` 35 ns after start, once the reference is ready at every corner. It
+gives 0 % at tt and ss_hot (before the DC path) and at ff_cold, and at ss_cold.
 
 The curve's corner spread now comes from the line and the steal pair, not from the unit current.
 At ff_cold the line gives about 1.3 times the excess delay of tt for the same current, and part of

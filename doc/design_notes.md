@@ -390,8 +390,12 @@ stays off across a short carrier loss.
 **The operating point failed at ss_cold with ten generators.** In `en_phase` at ss_cold, gmin
 and source stepping and the transient operating point all failed, because with the carrier
 static and the amplifier off the sampled node `x` had no DC path. A 200 kohm rppd now ties `x` to
-its target. It carries under 0.1 uA while the loop runs and keeps `x` at its target while the
-carrier is stopped.
+its target, and it also keeps `x` there while the carrier is stopped. Its leak with the
+amplifier's few millivolts of offset cut the top of the range at tt from 10.1 to 9.7 % over the
+full-command duty, just under the 10 % row (`pwm_sweep`, tt). A PMOS switch that tied `x` to its
+target only while the carrier was stopped did not mend the operating point (`en_phase`,
+ss_cold), so the resistor stays, and the top of the range at tt needs about 5 ps more of longest
+delay.
 
 **The reference took 50 ns to settle.** With 0.5 pF on the gate and a 2.5 uA tail the loop's
 crossover was near 8 MHz. The gate now has 0.2 pF besides the gates, and the tail is 5 uA until

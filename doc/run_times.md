@@ -17,7 +17,7 @@ the first cut's trap).
 | `slow_step` | 2.3 us | none, `make corners-long` | about 85 min, estimated |
 | `events` | 1.8 us, 1 us of it without carrier | tt, ff_cold | about 40 min |
 | `late_vdrain` | 1 us | none, `make corners-long` | about 43 min (CI of this revision, before it left CI) |
-| `pwm_sweep` | 180 ns, two PWM generators | four | 7.7 min on a loaded machine, against 6.0 min for the first cut's generator in the same conditions; the line reference takes it from 221 to 277 MOS |
+| `pwm_sweep` | 180 ns, two PWM generators | four | 6.8 min on a loaded machine, against 6.0 min for the first cut's generator; the line reference takes it from 221 to 277 MOS |
 | `en_phase` | 55 ns, ten PWM generators | four | 12.3 min on a loaded machine (about 5 min at 40 ns with the first cut's generator) |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
 | `detector_trap` | eight duties on the real stage | four | 34 to 49 min with up to eight runs on the machine (it timed out at 25 minutes in CI and now has 100); 6.3 to 7.8 min before the detector pair was split and the driver grew |
