@@ -130,8 +130,10 @@ the row stands in ``signoff/pending``.
        slope follow temperature. ss_hot saturates at 31 % duty (5.1 dBm), ss_cold loses a
        pulse at key-on and runs whole high phases for 45 ns, and its step overshoots 18.7 %.
      - serious
-     - Unit current referenced to the carrier period, steal pair on the same unit, and the
-       carrier-present detector on a bias of its own.
+     - ``pwm_ref`` makes the line's unit current from a 50 fF capacitor switched by the
+       carrier against a third of ``vdd`` (I = C V f), the steal pair runs on the same unit,
+       and the carrier-present detector keeps ``ifloor``. The duty curve still spreads
+       between ss_hot and ff_cold, because part of the steal pair's resistance is 2/gm.
      - ``pwm_sweep`` at every corner: monotonic, zero 50 mV above the reset level, top of
        range at least 10 % of a period above the full-command duty, headroom to a period,
        slope at mid-range within 25 % of tt.
@@ -198,8 +200,9 @@ the row stands in ``signoff/pending``.
      - serious
      - The unit's gate is held while the carrier is absent, preset from ``bias`` at
        power-up, and the integrator is released on a reference-ready flag.
-     - ``restart`` at ss_cold and ff_cold (carrier stopped for 200 ns at full command), by
-       ``make corners-long`` until the carrier-referenced unit is built.
+     - ``restart`` at ss_cold and ff_cold (carrier stopped for 200 ns at full command), a
+       bench without rows that has not been run on ``pwm_ref`` yet; ``en_phase`` raises
+       ``en`` after ``ready`` at the four corners.
    * - C11
      - The integrator winds up at its top rail, so after a late drain supply the output is
        still 2.2 dB high 500 ns later.
