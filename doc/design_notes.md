@@ -490,6 +490,19 @@ transconductance that does not move with temperature or rppd, for example a swit
 degeneration on the same carrier, and a look at why the line is slower per unit current at
 ff_cold. The README lists every figure.
 
+**The whole CI run found the line folding back at ss_cold.** On the committed netlist (with the
+reference's 200 kohm DC path) `pwm_sweep` in the clean-clone CI gave a very different curve at the
+slow corners than the hand runs above. At ss_cold the duty rises to 41.6 % at 200 mV above the
+reset level and then falls, to zero from 300 to 450 mV with the 48 % carrier (`duty_fall_pct`
+27.6 %), and the slope is 316 %/V. At ss_hot the top of the range is 5.8 % over the full-command
+duty and the headroom only 16 ps. The loop itself shows it: `full` at ss_cold still rings about
+8.3 dBm at 450 ns, and `step` at ss_hot and ss_cold rings at -8 dB with a period near 250 ns, at
+the loop gain that the steep curve gives. The top clamp starts about 230 mV above `vrep` at
+ss_cold, so it keeps `vint` out of the fold, but only by the clamp's margin of 70 mV. The cause of
+the fold (the delayed edge reaching past the next direct edge while the latch pair reads no
+loss, or the reference leaving its range) is not found yet, and `pwm_sweep` at ss_cold is the run
+to start from.
+
 ## Closed loop
 
 **Fast mode rang.** With C_fast = 0.5 pF the first `step` run at tt overshot by 15.6 % and took
