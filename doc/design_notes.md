@@ -498,7 +498,8 @@ reset level and then falls, to zero from 300 to 450 mV with the 48 % carrier (`d
 duty and the headroom only 16 ps. The loop itself shows it: `full` at ss_cold still rings about
 8.3 dBm at 450 ns, and `step` at ss_hot and ss_cold rings at -8 dB with a period near 250 ns, at
 the loop gain that the steep curve gives. The top clamp starts about 230 mV above `vrep` at
-ss_cold, so it keeps `vint` out of the fold, but only by the clamp's margin of 70 mV. The cause of
+ss_cold and gives 2 uA at 290 mV, inside the fold, so a loop saturated at ss_cold can come back on
+the falling part of the curve. The cause of
 the fold (the delayed edge reaching past the next direct edge while the latch pair reads no
 loss, or the reference leaving its range) is not found yet, and `pwm_sweep` at ss_cold is the run
 to start from.
