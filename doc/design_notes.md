@@ -232,6 +232,17 @@ load pair is now twice the area and `XMS` eight times `XML2`, which gives about 
 3.5 mV sigma. The deeper offset also moves the command's zero, so `icomp` was reduced to match
 (`detector_transfer`, tt).
 
+**Setting `icomp` again on the typical corner cost the range at ss_cold.** With the deeper
+systematic offset the `icomp` diode went from 48 to 60 units, set on `detector_transfer` at tt
+(predicted range 15.7 dB, 14.8 dB before). The clean-clone CI run then gave 14.1 dB at ss_hot
+but 9.8 dB at ss_cold, where the beta multiplier's reference is lowest and `icomp` fell to
+0.104 uA (11.4 mV of offset term, against 13 mV with 48 units). With 48 units and the new
+command input the same bench gives 18.1 dB at ss_cold (`signoff sim signoff/ranpulse.toml
+detector_transfer --corner ss_cold` on a scratch copy). The predicted range is that steep in the
+offset term at the cold corner, so `icomp` must take its shape over temperature from the
+detector (design review C4) before it is trimmed again, and the closed-loop benches must be rerun
+with it.
+
 ## Bias
 
 **Start-up never released.** The first start-up circuit sensed the NMOS gate with an inverter,
