@@ -174,8 +174,12 @@ the PWM range moves.
 | ss_cold | 232 mV | 290 mV | 222 mV | under 0.01 nA |
 | ff_cold | 418 mV | 449 mV | 337 mV | 0.01 nA |
 
-Levels are `vint` above `vrep` from `clamp_sweep`. The clamp starts 10 to 25 mV above the full
-steal at tt and the slow corners and 80 mV above it at ff_cold. With the clamp in place `full`
+Levels are `vint` above `vrep` from `clamp_sweep`, on the first cut's PTAT line. The clamp starts
+10 to 25 mV above the full steal at tt and the slow corners and 80 mV above it at ff_cold. On the
+carrier-referenced line the full steal comes at 287, 319, 188 and 271 mV at tt, ss_hot, ss_cold
+and ff_cold, while the clamp's start stays at 362, 384, 232 and 418 mV, so the clamp now sits 44
+to 147 mV above the range (`signoff sim signoff/ranpulse.toml clamp_sweep --corner CORNER`,
+revision bc44220). `XRshift` has not been set again for the new line. With the clamp in place `full`
 at tt reads 9.98 dBm, 43.1 % drain efficiency and 167 ns key-on as before, and 0.93 mW of
 control-path power against 0.91 mW.
 
