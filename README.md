@@ -20,56 +20,47 @@ and the detector pair and the integrator are drawn, checked and extracted.
 
 ## Results
 
-Figures from the clean-clone CI run of this revision (`signoff run signoff/ranpulse.toml`), with
-the detector pair and integrator simulated from their extracted layouts unless the row says
+Figures from the clean-clone CI run of revision bc44220 (`signoff run signoff/ranpulse.toml`),
+with the detector pair and integrator simulated from their extracted layouts unless the row says
 otherwise. tt is 1.2 V, 27 C and `vdrain` 0.825 V. Every row not met stands in `signoff/pending`
-with its reason.
+with its reason. "Not settled" means the post found the level still moving by more than 0.05 dB
+in 50 ns, so the row has no value at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
 |---|---|---|---|---|---|---|---|
-| Output power at full command | at least 8 dBm | 9.99 dBm | not settled, 5.7 dBm and rising | not settled (rings) | 9.95 dBm | extracted | `full` |
-| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.1 % | not settled | not settled | 44.7 % | extracted | `full` |
-| Driver power, stated apart | | 38.8 mW | | | 51.2 mW | extracted | `full` |
-| Overall efficiency, driver included | | 16.1 % | | | 13.5 % | extracted | `full` |
-| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 0.91 mW | | | 1.21 mW | extracted | `full` |
-| Key-on at full command, to within 1 dB | at most 250 ns | 167 ns | not settled | not settled | 147 ns | extracted | `full` |
-| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 217 ns | -8 dB level not settled | -8 dB level not settled | -8 dB level not settled | extracted | `step` |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.26 dB | | | | extracted | `step` |
-| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 4.73 mV (4.35 mV over 300 samples) | | | | extracted | `offset` |
+| Output power at full command | at least 8 dBm | 10.08 dBm | 9.79 dBm | not settled, rings near 8.3 dBm | 10.10 dBm | extracted | `full` |
+| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.4 % | 40.3 % | not settled | 45.2 % | extracted | `full` |
+| Driver power, stated apart | | 38.7 mW | 28.1 mW | | 51.1 mW | extracted | `full` |
+| Overall efficiency, driver included | | 16.4 % | 18.4 % | | 13.9 % | extracted | `full` |
+| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.07 mW | 0.84 mW | | 1.40 mW | extracted | `full` |
+| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 143 ns | not settled | 109 ns | extracted | `full` |
+| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 212 ns | -8 dB level rings | -8 dB level rings | 201 ns | extracted | `step` |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.42 dB | | | 0.07 dB | extracted | `step` |
+| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 4.60 mV | | | | extracted | `offset` |
 | Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1, 72.6 | 85.3, 75.6 | 84.2, 77.6 | 80.3, 67.8 | extracted | `opamp` |
-| Predicted static linear range | at least 12 dB (stretch 15) | 14.8 dB | 14.2 dB | 18.5 dB | 12.7 dB | schematic tap network, extracted pair | `detector_transfer` |
-| Predicted full-command level | at least 9 dBm | 10.1 dBm | 9.8 dBm | 8.98 dBm (missed) | 10.2 dBm | schematic tap network, extracted pair | `detector_transfer` |
+| Predicted static linear range | at least 12 dB (stretch 15) | 15.7 dB | 14.1 dB | 9.8 dB (missed) | 14.1 dB | schematic tap network, extracted pair | `detector_transfer` |
+| Predicted full-command level | at least 9 dBm | 10.19 dBm | 9.69 dBm | 9.06 dBm | 10.30 dBm | schematic tap network, extracted pair | `detector_transfer` |
 | Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
+| Key-on and restart overshoot | at most 10 % | 6.0 %, 6.2 % | | | 13.1 %, 12.2 % (missed) | extracted | `events` |
+| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 269 ns, 2.95 dB (missed) | | not settled | | extracted | `late_vdrain` |
 
-The table above was taken with the first cut's PWM generator, whose line current was PTAT. The
-line now runs on a unit current referenced to the carrier period (`pwm_ref`), and the closed-loop
-rows have not been rerun in CI since. The PWM figures of this revision are in the table below
-(`pwm_sweep` at each corner, schematic). tt is from `signoff sim` on this revision. The other
-corners are from the same deck run by hand with each corner's model sections, before the
-reference's sampled node got its 200 kohm DC path, which at tt cost 0.4 % of top margin.
+The PWM line runs on a unit current referenced to the carrier period (`pwm_ref`). Its duty curve
+from the same run (`pwm_sweep`, schematic):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| First pulse above the reset level, later carrier | at most 100 mV | 80 mV | 130 mV (missed) | 70 mV | 30 mV |
-| First pulse above the reset level, earlier carrier | at least 50 mV | 80 mV | 130 mV | 70 mV | 30 mV (missed) |
-| Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 0 % | 12.8 % (missed) |
-| Slope from 15 to 35 % duty | 119 to 199 %/V | 145 %/V | 110 %/V (missed) | 172 %/V | 268 %/V (missed) |
-| Top of range above the 38 % full-command duty | at least 10 % | 9.7 % (missed) | 1.7 % (missed) | 13.5 % | 18.9 % |
-| Period less longest delay and clear time | at least 0 ps | 184 ps | 189 ps | 86 ps | 91 ps |
-| Delayed edges lost, duty falls | none | none | none | none | none |
+| First pulse above the reset level | 50 to 100 mV | 80 mV | 120 mV (missed) | 70 mV | 30 mV (missed) |
+| Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 0 % | 12.0 % (missed) |
+| Slope from 15 to 35 % duty | 119 to 199 %/V | 145 %/V | 142 %/V | 316 %/V (missed) | 238 %/V (missed) |
+| Top of range above the 38 % full-command duty | at least 10 % | 9.7 % (missed) | 5.8 % (missed) | 3.5 % (missed) | 17.6 % |
+| Period less longest delay and clear time | at least 0 ps | 184 ps | 16 ps | 276 ps | 164 ps |
+| Delayed edges lost | none | none | none | none | none |
+| Largest fall of duty as `vint` rises | 0 % | 0 % | 1.2 % (missed) | 27.6 % (missed) | 0 % |
 
-`full` was rerun on this revision at tt and ss_hot only, with the detector pair and integrator
-extracted, before the reference's sampled node got its DC path for a stopped carrier. At tt it
-gives 10.0 dBm, 43.1 % drain efficiency, 1.05 mW of control-path power and a key-on of 111 ns. At
-ss_hot, which the first cut's line could not reach, it gives 9.88 dBm, 40.6 %, 0.82 mW and 140 ns,
-at 38.0 % duty. The other corners and the remaining closed-loop benches have not been rerun.
-
-`en_phase` now raises `en` 35 ns after start, once the reference is ready at every corner. It
-gives 0 % at tt and ss_hot (before the DC path) and at ff_cold, and at ss_cold.
-
-The curve's corner spread now comes from the line and the steal pair, not from the unit current.
-At ff_cold the line gives about 1.3 times the excess delay of tt for the same current, and part of
-the steal pair's transconductance is PTAT, so the curve is steeper there and flatter at ss_hot
+At ss_cold the duty folds back to zero from 300 mV above the reset level, and the steep curve
+there makes the loop ring in `full` and `step`. `en_phase` gives 0 % at tt, ss_hot and ff_cold,
+and its ten-generator deck does not reach an operating point at ss_cold. The curve's corner
+spread now comes from the line and the steal pair, not from the unit current
 (`doc/design_notes.md`).
 
 ## Getting started
