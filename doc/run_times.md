@@ -29,3 +29,26 @@ and with `slow_step` in it the critical path would have come near 120 minutes on
 misses the 30 minute aim of the design review's row C8, and a two-core machine would pass CI's
 limit. `events` runs at tt and ff_cold in CI; `slow_step`, the other
 corners of the event benches, `restart` and the staircase are make targets. The CPU times of `full`, `step` and `events` above are from the clean-clone CI run of this revision, read off its process list; the per-corner times of the other benches were not collected.
+
+## Clean-clone CI of revision bc44220
+
+Minutes from the start of each run's deck to its last file, from the CI's run folders, with
+about eight runs sharing the eight cores, so they are close to CPU minutes. The whole `.ci/run`
+took about 100 minutes, and the specification check of `signoff/ranpulse.toml` 5891 s.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `step` | 46 | 35 | 40 | 53 |
+| `events` | 41 | | | 45 |
+| `late_vdrain` | 43 | | 31 (stopped by its post, reference not settled) | |
+| `full` | 20 | 15 | 17 | 23 |
+| `detector_trap` | 21 | 18 | 20 | 24 |
+| `en_phase` | 13 | 11 | 4 (operating point failed) | 13 |
+| `detector_transfer` | 8 | 8 | 8 | 9 |
+| `pwm_sweep` | 7 | 6 | 7 | 8 |
+| `pa_sweep` | 2 | 1 | 2 | 2 |
+| `detector_pole`, `opamp`, `cmd_ac`, `startup` | 1 or less | 1 or less | 1 or less | 1 or less |
+
+These add up to about 590 CPU minutes before the mismatch benches (`offset`, `icomp_spread`) and
+the planted fault, against the 200 that design review row C8 asks for.
+
