@@ -49,6 +49,6 @@ took about 100 minutes, and the specification check of `signoff/ranpulse.toml` 5
 | `pa_sweep` | 2 | 1 | 2 | 2 |
 | `detector_pole`, `opamp`, `cmd_ac`, `startup` | 1 or less | 1 or less | 1 or less | 1 or less |
 
-These add up to about 590 CPU minutes before the mismatch benches (`offset`, `icomp_spread`) and
+These add up to about 600 CPU minutes before the mismatch benches (`offset`, `icomp_spread`) and
 the planted fault, against the 200 that design review row C8 asks for.
 
