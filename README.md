@@ -10,12 +10,12 @@ and the detector pair and the integrator are drawn, checked and extracted.
 
 ```
  clk_rf ──► pwm_gen ──pwm──► driver ──gate──► pa_core ─────────────► rfout (50 ohm)
-            ▲ ▲  (en, carrier present, ready)         │ cap_cmim divider, 2 GHz blocking tank
-  pwm_ref ──┘ │ vint                                  ▼
-  (unit, C V f)  integrator ◄── vdet, vrep (filtered) ── detector pair
-              ▲ ▲ icomp, vint_clamp
-  vcmd ─► cmd_in (current)        bias ──► icomp reference, op-amp, floor, clamp and command
-                                           currents, detector bias
+            ▲   ▲  (en, carrier present, ready)       │ cap_cmim divider, 2 GHz blocking tank
+ pwm_ref ───┘   │ vint                                ▼
+ (C V f)    integrator ◄── vdet, vrep (filtered) ── detector pair
+                ▲ ▲ icomp, vint_clamp
+ vcmd ─► cmd_in (current)        bias ──► icomp reference, op-amp, floor, clamp and command
+                                          currents, detector bias
 ```
 
 ## Results
