@@ -105,8 +105,9 @@ the row stands in ``signoff/pending``.
      - serious
      - The longest excess delay is a fixed fraction of the carrier period, short of a period
        by more than the latch pair's simulated clear and recovery time at every corner.
-     - ``pwm_sweep`` headroom between the longest excess delay and a period, and delayed
-       edges kept, at every corner; ``late_vdrain`` by ``make corners-long``.
+     - ``pwm_sweep`` headroom between the longest excess delay and a period, delayed
+       edges kept and duty never falling, at every corner; ``late_vdrain`` at tt and ss_cold
+       in CI, ss_hot and ff_cold by ``make corners-long``.
    * - F3
      - The driver drops short pulses whole, so the output jumps from zero to a smallest level
        near -11 dB. At a -12 dB command the loop hunts, while a model that interpolates its
