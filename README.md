@@ -73,7 +73,7 @@ the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | Sets up the Python environment, draws and extracts the core, and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
-| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. |
+| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It takes about 100 minutes on eight cores (`doc/run_times.md`). |
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 `make staircase` (closed-loop command staircase, `doc/staircase.md`), `make corners-long` (the long
