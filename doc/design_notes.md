@@ -519,6 +519,15 @@ the fold (the delayed edge reaching past the next direct edge while the latch pa
 loss, or the reference leaving its range) is not found yet, and `pwm_sweep` at ss_cold is the run
 to start from.
 
+**`en_phase` lost its operating point at ss_cold again.** After `bias` gained its clamp output,
+which the testbench ties to `vdd`, the ten-generator deck at ss_cold fails gmin stepping, source
+stepping and the transient operating point, with the carrier static at zero (clean-clone CI of
+revision bc44220). More gmin and source steps and more iterations (`itl1=500 gminsteps=50
+srcsteps=50`) did not help (`signoff sim signoff/ranpulse.toml en_phase --corner ss_cold` on a
+scratch copy). Starting without an operating point (`uic`) is not a cure, because the bias cells
+would then have to start up within the 55 ns run. The row stays listed until the reference's
+sampled node gets a DC path that converges with every bias.
+
 ## Closed loop
 
 **Fast mode rang.** With C_fast = 0.5 pF the first `step` run at tt overshot by 15.6 % and took
