@@ -1,11 +1,14 @@
 # Bench measurement tests
 
+import pathlib
+
 import numpy as np
 import pytest
 
 from ranpulse import post, post_detector, post_pa
 
 FREQUENCY = 1e9
+GARBLED = pathlib.Path(__file__).parent / "cases" / "garbled_waveform.txt"
 
 
 def uneven_time(stop, seed=3):
@@ -131,9 +134,8 @@ def test_detector_pole_of_a_known_tail():
 
 
 def test_detector_fails_on_a_garbled_file():
-    from pathlib import Path
     with pytest.raises(ValueError):
-        post_detector.load(Path(__file__).parent / "cases" / "garbled_waveform.txt")
+        post_detector.load(GARBLED)
 
 
 def sine_with_envelope(time, envelope):
@@ -239,8 +241,7 @@ def test_late_vdrain_fails_when_the_supply_stays(tmp_path, monkeypatch, capsys):
 
 
 def test_late_vdrain_fails_on_a_garbled_file(tmp_path, monkeypatch):
-    from pathlib import Path
-    (tmp_path / "late_vdrain.txt").write_text((Path(__file__).parent / "cases" / "garbled_waveform.txt").read_text())
+    (tmp_path / "late_vdrain.txt").write_text(GARBLED.read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         post.late_vdrain(type("Args", (), {"removed": 450.0})())
