@@ -4,7 +4,8 @@
 
 .subckt ranpulse vdd vdd_drv vdrain vss clk_rf vcmd mode en rfout vint
 
-Xpwm clk_rf vint vrep en ifloor pwm run vdd vss pwm_gen
+Xpwm clk_rf vint vrep en ifloor pwm run_pwm vdd vss pwm_gen
+Xdrain vdrain run_pwm run vdd vss drain_sense
 Xdrv pwm gate vdd_drv vss driver
 Xpa gate vdrain rfout vss pa_core
 Xdet rfout vbias vbias vdet vrep vdd vss detector

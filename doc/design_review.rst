@@ -210,7 +210,9 @@ the row stands in ``signoff/pending``.
      - serious
      - ``vint_clamp`` sources current into the summing node once ``vint`` passes a
        threshold referenced to ``vrep``, set by an rppd drop from a copy of the bias, just
-       above the steal pair's full steal.
+       above the steal pair's full steal. The clamp alone left the output 2.2 dB high, so
+       ``drain_sense`` also holds the integrator in reset while the drain supply is under
+       about 0.4 V, and the loop keys on from below when it returns.
      - ``late_vdrain`` at tt and ss_cold: the full-command level is taken before the supply
        is taken away, and after it returns the output must be within 1 dB of that level
        within 300 ns and never more than 1 dB above it. ss_hot and ff_cold by

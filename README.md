@@ -87,7 +87,7 @@ block's shortest bench at the crossings of the specification's ranges, `doc/cros
 |---|---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V | Core supply of pwm_gen, cmd_in, detector, integrator, icomp, vint_clamp and bias |
 | `vdd_drv` | supply | as `vdd` | Driver supply, kept apart so that control-path power can be measured |
-| `vdrain` | supply | 0.75 to 0.9 V | Drain supply through the RF choke |
+| `vdrain` | supply | 0.75 to 0.9 V | Drain supply through the RF choke; the loop is held in reset while it is under about 0.4 V |
 | `vss` | ground | | Common ground |
 | `clk_rf` | input | CMOS, 1 GHz, 48 to 52 % | Carrier |
 | `vcmd` | input | 0 to 600 mV | Amplitude command, linear in output voltage; 600 mV is full command |
@@ -110,6 +110,7 @@ block's shortest bench at the crossings of the specification's ranges, `doc/cros
 | `integrator` | `cells/integrator.spice` | Two-stage Miller op-amp, 100 kohm input resistor, switched capacitor bank, reset and clamp; drawn |
 | `icomp` | `cells/icomp.spice` | Compensation current sourced into the summing node, a mirror of identical long units |
 | `vint_clamp` | `cells/vint_clamp.spice` | Top clamp of `vint`: sources current into the summing node once `vint` passes a threshold just above the top of the PWM range, referenced to `vrep` by an rppd drop from a bias copy |
+| `drain_sense` | `cells/drain_sense.spice` | Drain-present flag: holds the integrator in reset while `vdrain` is under about 0.4 V, so the loop keys on from below when the drain supply returns |
 | `bias` | `cells/bias.spice` | Beta-multiplier reference with start-up, the op-amp, command, floor and clamp currents, the icomp reference and the detector gate bias |
 | `ranpulse` | `cells/ranpulse.spice` | Top level; no devices of its own |
 

@@ -213,6 +213,17 @@ With the final threshold `late_vdrain` at tt recovers in 155 ns and peaks 2.23 d
 because the first cut's loop still rings there and its reference level moves by 0.6 dB within
 50 ns at 400 ns.
 
+**A drain-present flag mended the overshoot.** `drain_sense` compares `vdrain` with the
+threshold of a long 1 um by 4 um NMOS against an always-on 1 to 2 uA PMOS, and gates the
+integrator's `run` with the result, so the loop is held in reset while the drain supply is
+absent and keys on from below when it returns. The trip point is 0.38 to 0.44 V at the four
+corners and 0.32 to 0.49 V at the crossings of the ranges (DC sweeps of the cell alone), well
+under the 0.75 V drain supply. `late_vdrain` at tt now recovers in 101 ns and peaks 0.43 dB above
+the full-command level, against 269 ns and 2.95 dB with the clamp alone (`signoff sim
+signoff/ranpulse.toml late_vdrain --corner tt`). The first version inverted the flag once too
+often and held the loop in reset with the supply present, which the same bench showed as no
+output at all.
+
 ## Command input
 
 **Zero command leaked 33 nA into the summing node.** The single-stage OTA ran its output into
