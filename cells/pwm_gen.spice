@@ -28,6 +28,16 @@ XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends pwm_gen_nand3
 
+* output gate into pwm_gen_buf4, twice pwm_gen_nand3, so that the pulse edges stay short at ss_cold
+.subckt pwm_gen_out_nand a b c y vdd vss
+XMNA y a x1 vss sg13_lv_nmos w=3u l=0.13u $ three in series, each three times a single gate's NMOS
+XMNB x1 b x2 vss sg13_lv_nmos w=3u l=0.13u $ as XMNA
+XMNC x2 c vss vss sg13_lv_nmos w=3u l=0.13u $ as XMNA
+XMPA y a vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the 6 um of buf4's gates alone
+XMPB y b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=2u l=0.13u $ as XMPA
+.ends pwm_gen_out_nand
+
 .subckt pwm_gen_nor2 a b y vdd vss
 XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -55,20 +65,29 @@ Xkeep qb s1 ckb ck vdd vss pwm_gen_tg
 .ends pwm_gen_dff
 
 * rising-edge latch (true single-phase clock stage with D high); y is precharged while ck is low,
-* ck rising then pulls qb low, and either clear input discharges y, so that the latch stays clear
-* until the next rising edge even when the clear ends with ck still high
-.subckt pwm_gen_edge ck both armb q qb vdd vss
-XMPC yp ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMPR1 yp2 both yp vdd sg13_lv_pmos w=1.5u l=0.13u
-XMPR2 y armb yp2 vdd sg13_lv_pmos w=1.5u l=0.13u
-XMNR1 y both vss vss sg13_lv_nmos w=1u l=0.13u
-XMNR2 y armb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPQ qb y vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMNC qb ck nq vss sg13_lv_nmos w=2u l=0.13u
-XMNY nq y vss vss sg13_lv_nmos w=2u l=0.13u
-XMN q qb vss vss sg13_lv_nmos w=1u l=0.13u
-XMP q qb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* ck rising then pulls qb low, and clear discharges y, so that the latch stays clear until the
+* next rising edge even when the clear ends with ck still high
+.subckt pwm_gen_edge ck clear q qb vdd vss
+XMPC yp ck vdd vdd sg13_lv_pmos w=5u l=0.13u $ precharge of y must end within the period less the longest excess delay and the clear loop
+XMPR y clear yp vdd sg13_lv_pmos w=5u l=0.13u $ as XMPC, one series device instead of two
+XMNR y clear vss vss sg13_lv_nmos w=2u l=0.13u $ clear of y, drives only XMPQ and XMNY
+XMPQ qb y vdd vdd sg13_lv_pmos w=4u l=0.13u $ qb rise ends the clear and drives the clear gate and the output inverter
+XMNC qb ck nq vss sg13_lv_nmos w=3u l=0.13u $ stacked pull-down, sets the clock-to-output delay
+XMNY nq y vss vss sg13_lv_nmos w=3u l=0.13u $ as XMNC
+XMN q qb vss vss sg13_lv_nmos w=1u l=0.13u $ output inverter, twice a logic gate for the output gate's load
+XMP q qb vdd vdd sg13_lv_pmos w=2u l=0.13u $ P twice N
 .ends pwm_gen_edge
+
+* clear of the latch pair: high while both latches are set or the pair is not armed. The series
+* PMOS take the qb that falls last next to the output, because the delayed latch closes the loop
+.subckt pwm_gen_clear qbd qbl arm clear vdd vss
+XMPL clear qbl x vdd sg13_lv_pmos w=6u l=0.13u $ series pull-up, three times the NMOS of each leg for the stack
+XMPD x qbd vdd vdd sg13_lv_pmos w=6u l=0.13u $ as XMPL
+XMPA clear arm vdd vdd sg13_lv_pmos w=1u l=0.13u $ holds the pair clear while not armed, not timing-critical
+XMNA clear arm n vss sg13_lv_nmos w=2u l=0.13u $ series with either qb leg, ends the clear
+XMND n qbd vss vss sg13_lv_nmos w=2u l=0.13u $ as XMNA
+XMNL n qbl vss vss sg13_lv_nmos w=2u l=0.13u $ as XMNA
+.ends pwm_gen_clear
 
 * current-starved inverter; pb and nb set the edge currents
 .subckt pwm_gen_starved a y pb nb vdd vss
@@ -94,7 +113,7 @@ X10 l9 l10 pb nb vdd vss pwm_gen_starved
 X11 l10 l11 pb nb vdd vss pwm_gen_starved
 X12 l11 l12 pb nb vdd vss pwm_gen_starved
 Xsq l12 l13 vdd vss pwm_gen_inv
-Xsq2 l13 y vdd vss pwm_gen_inv
+Xsq2 l13 y vdd vss pwm_gen_buf4
 .ends pwm_gen_line
 
 * edge current mirror: nb diode in, pb out; the stages copy both at four times the diode current
@@ -117,7 +136,7 @@ Xref carrier ifloor unit ready vdd vss pwm_ref
 * pair tails 1 each. The floor sets the longest excess delay, and the direct current sets where
 * the excess delay crosses zero, so that the latch pair's dead zone ends 50 to 100 mV above vrep
 XMF1 nline unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMD ndir unit vdd vdd sg13_lv_pmos w=24u l=1u ng=6
+XMD ndir unit vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XMD2 ndir unit vdd vdd sg13_lv_pmos w=2u l=1u $ about 0.25 unit of trim on the zero crossing
 XMT1 s1 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMT2 s2 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -151,10 +170,9 @@ Xdirb dir dirb vdd vss pwm_gen_inv
 
 * edge latch pair; the clear loop (NOR, y, qb) must close well inside the period left after the
 * longest delay, so it runs from the latches' inner qb nodes through one gate
-Xqd dir both armb qd qbd vdd vss pwm_gen_edge
-Xql del both armb ql qbl vdd vss pwm_gen_edge
-Xboth qbd qbl both vdd vss pwm_gen_nor2
-Xarmb arm armb vdd vss pwm_gen_inv
+Xqd dir clear qd qbd vdd vss pwm_gen_edge
+Xql del clear ql qbl vdd vss pwm_gen_edge
+Xclear qbd qbl arm clear vdd vss pwm_gen_clear
 
 * carrier AND direct latch AND NOT delayed latch; the carrier's high phase is stretched by
 * about one clock-to-output delay, so that the latch's own delay does not cut the longest pulse
@@ -164,8 +182,10 @@ Xdd3 dd2 dd3 vdd vss pwm_gen_inv
 Xdd4 dd3 dd4 vdd vss pwm_gen_inv
 Xstretch dir dd4 dd_b vdd vss pwm_gen_nor2
 Xstretch2 dd_b dd vdd vss pwm_gen_inv
-Xqlb ql qlb vdd vss pwm_gen_inv
-Xpand dd qd qlb pwm_b vdd vss pwm_gen_nand3
+Xqlb ql ql1 vdd vss pwm_gen_inv
+Xqlb2 ql1 ql2 vdd vss pwm_gen_inv
+Xqlb3 ql2 qlb vdd vss pwm_gen_inv
+Xpand dd qd qlb pwm_b vdd vss pwm_gen_out_nand
 Xpout pwm_b pwm vdd vss pwm_gen_buf4
 
 * carrier-present detector: either phase held for about 10 ns lets its node charge past the threshold
