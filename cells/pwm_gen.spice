@@ -145,7 +145,7 @@ XMT2 s2 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * so the line current falls from 2.1 to 2.6 units at vrep to exactly the floor once that side is
 * off. The floor then holds even at ss_hot, where the tails run out of headroom near the top of
 * the range and a steal from a steerable branch never reached its clip
-XRD s1 s2 vss rppd w=1u l=70u b=0 $ 18 kohm, with 2/gm near 13 kohm about 30 uA/V
+XRD s1 s2 vss rhigh w=1u l=12u b=0 $ 18 kohm, with 2/gm near 13 kohm about 30 uA/V; rhigh rises to 1.45 times at ss_cold and flattens the steepest corner
 XMP1 na vint s1 s1 sg13_lv_pmos w=20u l=0.5u $ weak inversion at 5 uA
 XMP2 vss vrep s2 s2 sg13_lv_pmos w=20u l=0.5u $ separate instance matched to XMP1
 XMNA na na vss vss sg13_lv_nmos w=8u l=1u ng=8
