@@ -113,7 +113,7 @@ X10 l9 l10 pb nb vdd vss pwm_gen_starved
 X11 l10 l11 pb nb vdd vss pwm_gen_starved
 X12 l11 l12 pb nb vdd vss pwm_gen_starved
 Xsq l12 l13 vdd vss pwm_gen_inv
-Xsq2 l13 y vdd vss pwm_gen_buf4
+Xsq2 l13 y vdd vss pwm_gen_buf4 $ four times a logic gate, because it drives both latch clocks and the carrier window
 .ends pwm_gen_line
 
 * edge current mirror: nb diode in, pb out; the stages copy both at four times the diode current
@@ -132,11 +132,11 @@ XMFD ifloor ifloor vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * carrier-referenced unit current for the lines and the steal pair
 Xref carrier ifloor unit ready vdd vss pwm_ref
 
-* branch currents in units of the carrier-referenced unit (5 uA at tt): floor 1, direct 3.25,
+* branch currents in units of the carrier-referenced unit (5 uA at tt): floor 1, direct 2.25,
 * pair tails 1 each. The floor sets the longest excess delay, and the direct current sets where
 * the excess delay crosses zero, so that the latch pair's dead zone ends 50 to 100 mV above vrep
 XMF1 nline unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMD ndir unit vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMD ndir unit vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ two units; three put the longest excess delay at ss_cold past the latch pair's recovery
 XMD2 ndir unit vdd vdd sg13_lv_pmos w=2u l=1u $ about 0.25 unit of trim on the zero crossing
 XMT1 s1 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMT2 s2 unit vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -168,14 +168,16 @@ Xdir carrier dir pdir ndir vdd vss pwm_gen_line
 Xdel carrier del pline nline vdd vss pwm_gen_line
 Xdirb dir dirb vdd vss pwm_gen_inv
 
-* edge latch pair; the clear loop (NOR, y, qb) must close well inside the period left after the
-* longest delay, so it runs from the latches' inner qb nodes through one gate
+* edge latch pair; the clear loop (clear gate, y, qb) must close well inside the period left after
+* the longest delay, so it runs from the latches' inner qb nodes through one gate
 Xqd dir clear qd qbd vdd vss pwm_gen_edge
 Xql del clear ql qbl vdd vss pwm_gen_edge
 Xclear qbd qbl arm clear vdd vss pwm_gen_clear
 
 * carrier AND direct latch AND NOT delayed latch; the carrier's high phase is stretched by
-* about one clock-to-output delay, so that the latch's own delay does not cut the longest pulse
+* about one clock-to-output delay, so that the latch's own delay does not cut the longest pulse.
+* The delayed latch's term passes three inverters, which widens every pulse by about the 100 ps
+* that the lower direct current takes off the excess delay
 Xdd1 dir dd1 vdd vss pwm_gen_inv
 Xdd2 dd1 dd2 vdd vss pwm_gen_inv
 Xdd3 dd2 dd3 vdd vss pwm_gen_inv

@@ -591,3 +591,58 @@ from a well tie (LU.a, KLayout's full deck). The load is drawn as two halves wit
 
 **Gate contacts on a minimum device.** A single contact left of the centre of a 0.6 um gate bar
 made a 0.11 um notch where the Metal1 stub met the bar (M1.a). The contacts are centred on the bar.
+
+## PWM generator at the cold corners
+
+**The latch pair locked at zero at ss_cold.** Above about 250 mV the excess delay passed 500 ps,
+and the delayed latch's clock-to-output (about 110 ps), the clear NOR (35 ps) and the clear of
+both latches (about 210 ps) left the direct latch's node y too little time to precharge through three
+series PMOS before the next direct edge. That edge was lost, the delayed latch then set first in
+every period, and `pwm` stayed low from 300 to 450 mV (`duty_fall_pct` 27.6 %, `pwm_sweep`,
+ss_cold). Three changes fix it. The arm input now goes into the clear gate, an OAI that holds the
+clear while the pair is not armed, so y precharges through two series PMOS, and the latch, clear
+and output gates are wider. The direct line runs on 2.25 units instead of 3.25, which takes about
+100 ps off every excess delay. The delayed latch's term reaches the output gate through three
+inverters instead of one, which widens every pulse by about the same time, so the top of the range
+holds. At ss_cold the longest excess delay is now 508 ps against 453 ps of clear and recovery, a
+headroom of 40 ps, and no edge is lost (`pwm_sweep`, ss_cold).
+
+**The steal pair's degeneration moved the wrong way at ss_cold.** About 40 % of the pair's
+resistance is 2/gm, which falls at -40 C, and the line is slower per unit of current at the cold
+corners, so the slope at ss_cold was 249 %/V. `XRD` is now rhigh. Its wcs sheet and its negative
+temperature coefficient together put it at 1.45 times its typical value at ss_cold, while at tt,
+ss_hot and ff_cold it stays within a few percent of the rppd it replaces. The slope at ss_cold is
+211 %/V (`pwm_sweep`, ss_cold). ff_cold still reads 219 %/V, because there the current-dependent part of the
+line's delay, times the current, is about 1.27 times the typical value (a line of twelve stages on ideal bias currents
+scaled with `vdd`, scratch deck, all four corners), and no resistor in the kit moves that way at
+ff_cold.
+
+**The steal mirror lags the staircase.** After a step of `vint` from 50 mV under `vrep` to 100 mV
+above it, the excess delay at ss_cold read 75, 142, 177, 194 and 203 ps at 4 ns intervals and
+settled near 211 ps (scratch copy of the `pwm_sweep` deck). A 4 ns step therefore reads a curve
+that lags its DC shape, and the first pulses at ss_cold come at 40 mV, where the DC curve would
+give them earlier still.
+
+**`en_phase` now finds its operating point at ss_cold.** The same deck at ss_cold fails gmin and
+source stepping with the direct branch at 3.25 units and converges with it at 2.25 units, with
+every other device as before (transient operating point only, scratch copies of the `en_phase`
+deck). Why the larger direct current stopped the solver was not found. `en_phase` reads 0 % at
+ss_cold with the committed netlist.
+
+**The clamp sits 26 to 150 mV above the range.** On this revision `clamp_sweep` gives the full
+steal at 286, 316, 206 and 268 mV and the clamp's start (0.1 uA) at 362, 384, 232 and 418 mV at
+tt, ss_hot, ss_cold and ff_cold. The start follows the PTAT bias copy through `XRshift`, while the
+range follows the carrier, so a single `XRshift` cannot put the start just above the range at
+every corner. `XRshift` is unchanged.
+
+| Corner | Slope (%/V) | Onset (mV) | Duty at reset (%) | Top margin (%) | Longest delay (ps) | Headroom (ps) |
+|---|---|---|---|---|---|---|
+| tt | 139.6 | 60 | 0 | 9.93 | 418 | 290 |
+| ss_hot | 131.6 | 60 | 0 | 9.69 | 394 | 150 |
+| ss_cold | 211.3 | 40 | 12.0 | 18.8 | 508 | 40 |
+| ff_cold | 219.4 | 60 | 0 | 16.4 | 519 | 285 |
+
+The table is from `signoff sim signoff/ranpulse.toml pwm_sweep --corner CORNER` on this revision.
+ss_cold also shows a 0.1 % fall of duty at the top of the 48 % carrier, where the pulse reaches
+the end of the stretched carrier window. Still open are the slope at both cold corners, the onset
+and the duty at reset at ss_cold, and the top margin at tt and ss_hot, 0.07 and 0.31 points short.
