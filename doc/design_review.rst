@@ -104,7 +104,10 @@ the row stands in ``signoff/pending``.
        to clear the latches, so the pair slips a cycle and the output locks at zero.
      - serious
      - The longest excess delay is a fixed fraction of the carrier period, short of a period
-       by more than the latch pair's simulated clear and recovery time at every corner.
+       by more than the latch pair's simulated clear and recovery time at every corner. The
+       clear gate takes the arm input, so the latch's precharge runs through two series
+       devices, and the direct line runs on 2.25 units, which mended a lock at zero at
+       ss_cold.
      - ``pwm_sweep`` headroom between the longest excess delay and a period, delayed
        edges kept and duty never falling, at every corner; ``late_vdrain`` at tt and ss_cold
        in CI, ss_hot and ff_cold by ``make corners-long``.
