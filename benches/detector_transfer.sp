@@ -88,7 +88,7 @@ echo "rin_kohm = $&rin_full_kohm"
 
 * settle the detector at each level
 save v(rf0) v(xdet0.tap) v(vdet0) v(vrep0) v(rf1) v(xdet1.tap) v(vdet1) v(vrep1) v(rf2) v(xdet2.tap) v(vdet2) v(vrep2) v(rf3) v(xdet3.tap) v(vdet3) v(vrep3) v(rf4) v(xdet4.tap) v(vdet4) v(vrep4) v(rf5) v(xdet5.tap) v(vdet5) v(vrep5) v(rf6) v(xdet6.tap) v(vdet6) v(vrep6) v(rf7) v(xdet7.tap) v(vdet7) v(vrep7)
-tran 5p 250n 150n 5p
+tran 5p 120n 90n 5p
 let taps = vector(8)
 let rfs = vector(8)
 let readings = vector(8)
@@ -98,7 +98,7 @@ let rfs[0] = amplitude[1]
 let amplitude = fourier12[1]
 let taps[0] = amplitude[1]
 let difference = v(vdet0) - v(vrep0)
-meas tran reading0 avg difference from=200n to=250n
+meas tran reading0 avg difference from=100n to=120n
 let readings[0] = reading0
 let tap_mv = 1000 * taps[0]
 let reading_mv = 1000 * reading0
@@ -110,7 +110,7 @@ let rfs[1] = amplitude[1]
 let amplitude = fourier22[1]
 let taps[1] = amplitude[1]
 let difference = v(vdet1) - v(vrep1)
-meas tran reading1 avg difference from=200n to=250n
+meas tran reading1 avg difference from=100n to=120n
 let readings[1] = reading1
 let tap_mv = 1000 * taps[1]
 let reading_mv = 1000 * reading1
@@ -122,7 +122,7 @@ let rfs[2] = amplitude[1]
 let amplitude = fourier32[1]
 let taps[2] = amplitude[1]
 let difference = v(vdet2) - v(vrep2)
-meas tran reading2 avg difference from=200n to=250n
+meas tran reading2 avg difference from=100n to=120n
 let readings[2] = reading2
 let tap_mv = 1000 * taps[2]
 let reading_mv = 1000 * reading2
@@ -134,7 +134,7 @@ let rfs[3] = amplitude[1]
 let amplitude = fourier42[1]
 let taps[3] = amplitude[1]
 let difference = v(vdet3) - v(vrep3)
-meas tran reading3 avg difference from=200n to=250n
+meas tran reading3 avg difference from=100n to=120n
 let readings[3] = reading3
 let tap_mv = 1000 * taps[3]
 let reading_mv = 1000 * reading3
@@ -146,7 +146,7 @@ let rfs[4] = amplitude[1]
 let amplitude = fourier52[1]
 let taps[4] = amplitude[1]
 let difference = v(vdet4) - v(vrep4)
-meas tran reading4 avg difference from=200n to=250n
+meas tran reading4 avg difference from=100n to=120n
 let readings[4] = reading4
 let tap_mv = 1000 * taps[4]
 let reading_mv = 1000 * reading4
@@ -158,7 +158,7 @@ let rfs[5] = amplitude[1]
 let amplitude = fourier62[1]
 let taps[5] = amplitude[1]
 let difference = v(vdet5) - v(vrep5)
-meas tran reading5 avg difference from=200n to=250n
+meas tran reading5 avg difference from=100n to=120n
 let readings[5] = reading5
 let tap_mv = 1000 * taps[5]
 let reading_mv = 1000 * reading5
@@ -170,7 +170,7 @@ let rfs[6] = amplitude[1]
 let amplitude = fourier72[1]
 let taps[6] = amplitude[1]
 let difference = v(vdet6) - v(vrep6)
-meas tran reading6 avg difference from=200n to=250n
+meas tran reading6 avg difference from=100n to=120n
 let readings[6] = reading6
 let tap_mv = 1000 * taps[6]
 let reading_mv = 1000 * reading6
@@ -182,7 +182,7 @@ let rfs[7] = amplitude[1]
 let amplitude = fourier82[1]
 let taps[7] = amplitude[1]
 let difference = v(vdet7) - v(vrep7)
-meas tran reading7 avg difference from=200n to=250n
+meas tran reading7 avg difference from=100n to=120n
 let readings[7] = reading7
 let tap_mv = 1000 * taps[7]
 let reading_mv = 1000 * reading7

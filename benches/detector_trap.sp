@@ -146,7 +146,7 @@ XCgate_ref6 vrep_ref6 0 cap_cmim w=5.7u l=5.7u
 
 .control
 save v(rf10) v(xdet10.tap) v(vdet10) v(vrep10) v(rf15) v(xdet15.tap) v(vdet15) v(vrep15) v(rf20) v(xdet20.tap) v(vdet20) v(vrep20) v(rf25) v(xdet25.tap) v(vdet25) v(vrep25) v(rf30) v(xdet30.tap) v(vdet30) v(vrep30) v(rf35) v(xdet35.tap) v(vdet35) v(vrep35) v(rf40) v(xdet40.tap) v(vdet40) v(vrep40) v(rf45) v(xdet45.tap) v(vdet45) v(vrep45) v(xref0.tap) v(vdet_ref0) v(vrep_ref0) v(xref1.tap) v(vdet_ref1) v(vrep_ref1) v(xref2.tap) v(vdet_ref2) v(vrep_ref2) v(xref3.tap) v(vdet_ref3) v(vrep_ref3) v(xref4.tap) v(vdet_ref4) v(vrep_ref4) v(xref5.tap) v(vdet_ref5) v(vrep_ref5) v(xref6.tap) v(vdet_ref6) v(vrep_ref6)
-tran 5p 80n 0 5p
+tran 5p 60n 0 5p
 
 * take the harmonics at rfout and at the tap, and the readings
 let rf1s = vector(8)
@@ -168,7 +168,7 @@ let tap1s[0] = harmonic[1]
 let tap2s[0] = harmonic[2]
 let tap3s[0] = harmonic[3]
 let difference = v(vdet10) - v(vrep10)
-meas tran reading10 avg difference from=65n to=80n
+meas tran reading10 avg difference from=50n to=60n
 let readings[0] = reading10
 fourier 1e9 v(rf15) v(xdet15.tap)
 let harmonic = fourier21[1]
@@ -180,7 +180,7 @@ let tap1s[1] = harmonic[1]
 let tap2s[1] = harmonic[2]
 let tap3s[1] = harmonic[3]
 let difference = v(vdet15) - v(vrep15)
-meas tran reading15 avg difference from=65n to=80n
+meas tran reading15 avg difference from=50n to=60n
 let readings[1] = reading15
 fourier 1e9 v(rf20) v(xdet20.tap)
 let harmonic = fourier31[1]
@@ -192,7 +192,7 @@ let tap1s[2] = harmonic[1]
 let tap2s[2] = harmonic[2]
 let tap3s[2] = harmonic[3]
 let difference = v(vdet20) - v(vrep20)
-meas tran reading20 avg difference from=65n to=80n
+meas tran reading20 avg difference from=50n to=60n
 let readings[2] = reading20
 fourier 1e9 v(rf25) v(xdet25.tap)
 let harmonic = fourier41[1]
@@ -204,7 +204,7 @@ let tap1s[3] = harmonic[1]
 let tap2s[3] = harmonic[2]
 let tap3s[3] = harmonic[3]
 let difference = v(vdet25) - v(vrep25)
-meas tran reading25 avg difference from=65n to=80n
+meas tran reading25 avg difference from=50n to=60n
 let readings[3] = reading25
 fourier 1e9 v(rf30) v(xdet30.tap)
 let harmonic = fourier51[1]
@@ -216,7 +216,7 @@ let tap1s[4] = harmonic[1]
 let tap2s[4] = harmonic[2]
 let tap3s[4] = harmonic[3]
 let difference = v(vdet30) - v(vrep30)
-meas tran reading30 avg difference from=65n to=80n
+meas tran reading30 avg difference from=50n to=60n
 let readings[4] = reading30
 fourier 1e9 v(rf35) v(xdet35.tap)
 let harmonic = fourier61[1]
@@ -228,7 +228,7 @@ let tap1s[5] = harmonic[1]
 let tap2s[5] = harmonic[2]
 let tap3s[5] = harmonic[3]
 let difference = v(vdet35) - v(vrep35)
-meas tran reading35 avg difference from=65n to=80n
+meas tran reading35 avg difference from=50n to=60n
 let readings[5] = reading35
 fourier 1e9 v(rf40) v(xdet40.tap)
 let harmonic = fourier71[1]
@@ -240,7 +240,7 @@ let tap1s[6] = harmonic[1]
 let tap2s[6] = harmonic[2]
 let tap3s[6] = harmonic[3]
 let difference = v(vdet40) - v(vrep40)
-meas tran reading40 avg difference from=65n to=80n
+meas tran reading40 avg difference from=50n to=60n
 let readings[6] = reading40
 fourier 1e9 v(rf45) v(xdet45.tap)
 let harmonic = fourier81[1]
@@ -252,49 +252,49 @@ let tap1s[7] = harmonic[1]
 let tap2s[7] = harmonic[2]
 let tap3s[7] = harmonic[3]
 let difference = v(vdet45) - v(vrep45)
-meas tran reading45 avg difference from=65n to=80n
+meas tran reading45 avg difference from=50n to=60n
 let readings[7] = reading45
 fourier 1e9 v(xref0.tap)
 let harmonic = fourier91[1]
 let ref_taps[0] = harmonic[1]
 let difference = v(vdet_ref0) - v(vrep_ref0)
-meas tran reading_ref0 avg difference from=65n to=80n
+meas tran reading_ref0 avg difference from=50n to=60n
 let ref_readings[0] = reading_ref0
 fourier 1e9 v(xref1.tap)
 let harmonic = fourier101[1]
 let ref_taps[1] = harmonic[1]
 let difference = v(vdet_ref1) - v(vrep_ref1)
-meas tran reading_ref1 avg difference from=65n to=80n
+meas tran reading_ref1 avg difference from=50n to=60n
 let ref_readings[1] = reading_ref1
 fourier 1e9 v(xref2.tap)
 let harmonic = fourier111[1]
 let ref_taps[2] = harmonic[1]
 let difference = v(vdet_ref2) - v(vrep_ref2)
-meas tran reading_ref2 avg difference from=65n to=80n
+meas tran reading_ref2 avg difference from=50n to=60n
 let ref_readings[2] = reading_ref2
 fourier 1e9 v(xref3.tap)
 let harmonic = fourier121[1]
 let ref_taps[3] = harmonic[1]
 let difference = v(vdet_ref3) - v(vrep_ref3)
-meas tran reading_ref3 avg difference from=65n to=80n
+meas tran reading_ref3 avg difference from=50n to=60n
 let ref_readings[3] = reading_ref3
 fourier 1e9 v(xref4.tap)
 let harmonic = fourier131[1]
 let ref_taps[4] = harmonic[1]
 let difference = v(vdet_ref4) - v(vrep_ref4)
-meas tran reading_ref4 avg difference from=65n to=80n
+meas tran reading_ref4 avg difference from=50n to=60n
 let ref_readings[4] = reading_ref4
 fourier 1e9 v(xref5.tap)
 let harmonic = fourier141[1]
 let ref_taps[5] = harmonic[1]
 let difference = v(vdet_ref5) - v(vrep_ref5)
-meas tran reading_ref5 avg difference from=65n to=80n
+meas tran reading_ref5 avg difference from=50n to=60n
 let ref_readings[5] = reading_ref5
 fourier 1e9 v(xref6.tap)
 let harmonic = fourier151[1]
 let ref_taps[6] = harmonic[1]
 let difference = v(vdet_ref6) - v(vrep_ref6)
-meas tran reading_ref6 avg difference from=65n to=80n
+meas tran reading_ref6 avg difference from=50n to=60n
 let ref_readings[6] = reading_ref6
 
 * write both tables for the post script

@@ -20,8 +20,9 @@ the first cut's trap).
 | `pwm_sweep` | 180 ns, two PWM generators | four | 6.8 min on a loaded machine, against 6.0 min for the first cut's generator; the line reference takes it from 221 to 277 MOS |
 | `en_phase` | 55 ns, ten PWM generators | four | 12.3 min on a loaded machine (about 5 min at 40 ns with the first cut's generator) |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
-| `detector_trap` | eight duties on the real stage | four | about 25 min at the default tolerance with up to nine runs on the machine (tt and ff_cold, same figures within 0.1 dB as at `reltol=1e-4`); 34 to 49 min at `reltol=1e-4` |
-| `detector_transfer`, `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
+| `detector_trap` | 60 ns, eight duties on the real stage | four | 10.5 min, against 14.0 min at 80 ns (see below); the default tolerance gives the same figures within 0.1 dB as `reltol=1e-4`, which took 34 to 49 min at 80 ns |
+| `detector_transfer` | 120 ns, eight detectors | four | 2.1 min, against 4.7 min at 250 ns (see below) |
+| `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
 The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
 and with `slow_step` in it the critical path would have come near 120 minutes on eight cores, because
@@ -52,3 +53,60 @@ took about 100 minutes, and the specification check of `signoff/ranpulse.toml` 5
 These add up to about 600 CPU minutes before the mismatch benches (`offset`, `icomp_spread`) and
 the planted fault, against the 200 that design review row C8 asks for.
 
+
+## Shorter block benches
+
+Two block benches ran longer than their figures need. `detector_trap` now stops at 60 ns and
+averages the readings from 50 to 60 ns, where it ran to 80 ns and read from 65 ns.
+`detector_transfer` now stops at 120 ns and reads from 100 to 120 ns, where it ran to 250 ns and
+read from 200 ns. The harmonics at the tap and at `rfout` have settled well before 50 ns. The
+peak ratio spread of `detector_trap` still creeps down slowly at 80 ns, so the shorter run reads
+it up to 0.01 dB higher, which is on the safe side of its row.
+
+Each "present deck" run below is the bench's `run.sp` from `signoff sim` with `rusage
+totalcputime` added at stops along the transient, run by hand with `ngspice -b` at one corner.
+The CPU time at a stop is what a run that ends there costs, and the figures of a "cut" come from
+the same waveform cut at the stop, with the same harmonics and averages as the new deck. The
+`signoff sim signoff/ranpulse.toml BENCH --corner tt` runs of the new decks confirm the cut
+figures, and their times are wall times from the run folder. Five to seven simulations shared the
+eight cores throughout.
+
+| Bench | Corner | Run | Length | CPU (s) | Row figures |
+|---|---|---|---|---|---|
+| `detector_trap` | tt | present deck | 80 ns | 842 | 22.00 dB, -34.77 dBc, 0.096 dB |
+| | tt | cut | 60 ns | 643 | 22.00 dB, -34.77 dBc, 0.105 dB |
+| | tt | new deck, `signoff sim` | 60 ns | 629 | 21.99 dB, -34.77 dBc, 0.105 dB |
+| | ff_cold | present deck | 80 ns | 975 | 19.57 dB, -33.14 dBc, 0.344 dB |
+| | ff_cold | cut | 60 ns | 731 | 19.57 dB, -33.14 dBc, 0.348 dB |
+| `detector_transfer` | tt | present deck | 250 ns | 285 | 15.73 dB, 10.19 dBm (372.7 mV) |
+| | tt | cut | 120 ns | 136 | 15.73 dB, 10.18 dBm (372.2 mV) |
+| | tt | new deck, `signoff sim` | 120 ns | 127 | 15.73 dB, 10.18 dBm (372.2 mV) |
+| | ff_cold | present deck | 250 ns | 258 | 14.12 dB, 10.30 dBm (355.7 mV) |
+| | ff_cold | cut | 120 ns | 127 | 14.12 dB, 10.29 dBm (355.4 mV) |
+
+The `detector_trap` figures are the trap rejection, the third harmonic at the tap and the peak
+ratio spread. The `detector_transfer` figures are the predicted linear range and full-command
+level, with the predicted tap amplitude at full command in parentheses. Scaled by these ratios,
+the CI minutes of both benches fall from about 116 to about 78 over the four corners.
+
+## Closed-loop lengths
+
+The closed-loop benches keep their lengths, because the loop still rings slowly at full command
+and a shorter window lands on another part of the ring. `full` cut at 400 ns fails its settling
+check at ss_hot, and at ff_cold the same cut moves the drain efficiency by 0.097 points and key-on
+by 1.8 %. `step` cut at 900 ns still passes its settling check at tt, but the settling time moves
+by 5 %. The runs are made the same way as above.
+
+| Bench | Corner | Run | Length | CPU (s) | Figures |
+|---|---|---|---|---|---|
+| `full` | tt | present deck | 450 ns | 944 | 10.076 dBm, 43.41 %, key-on 112.2 ns |
+| | tt | cut | 400 ns | 845 | 10.080 dBm, 43.43 %, key-on 112.2 ns |
+| | tt | cut | 350 ns | 735 | 10.052 dBm, 43.33 %, key-on 111.8 ns |
+| | ss_hot | present deck | 450 ns | 655 | 9.794 dBm, 40.29 %, key-on 143.1 ns |
+| | ss_hot | cut | 400 ns | 564 | not settled, -0.080 dB in 50 ns |
+| | ff_cold | present deck | 450 ns | 1035 | 10.100 dBm, 45.17 %, key-on 109.1 ns |
+| | ff_cold | cut | 400 ns | 934 | 10.076 dBm, 45.08 %, key-on 111.0 ns |
+| | ff_cold | cut | 350 ns | 814 | not settled, -0.077 dB in 50 ns |
+| `step` | tt | present deck | 950 ns | 1997 | 0.421 dB track error, 211.7 ns settling |
+| | tt | cut | 900 ns | 1897 | 0.434 dB track error, 222.4 ns settling |
+| | tt | cut | 850 ns | 1792 | not settled, -0.123 dB in 50 ns |
