@@ -88,7 +88,7 @@ echo "rin_kohm = $&rin_full_kohm"
 
 * settle the detector at each level
 save v(rf0) v(xdet0.tap) v(vdet0) v(vrep0) v(rf1) v(xdet1.tap) v(vdet1) v(vrep1) v(rf2) v(xdet2.tap) v(vdet2) v(vrep2) v(rf3) v(xdet3.tap) v(vdet3) v(vrep3) v(rf4) v(xdet4.tap) v(vdet4) v(vrep4) v(rf5) v(xdet5.tap) v(vdet5) v(vrep5) v(rf6) v(xdet6.tap) v(vdet6) v(vrep6) v(rf7) v(xdet7.tap) v(vdet7) v(vrep7)
-tran 5p 120n 90n 5p
+tran 5p 120n 90n 10p
 let taps = vector(8)
 let rfs = vector(8)
 let readings = vector(8)

@@ -21,7 +21,7 @@ the first cut's trap).
 | `en_phase` | 55 ns, ten PWM generators | four | 12.3 min on a loaded machine (about 5 min at 40 ns with the first cut's generator) |
 | `pa_sweep` | six duties and 24 narrow drives | four | 1.8 to 2.4 min |
 | `detector_trap` | 60 ns, eight duties on the real stage | four | 10.5 min, against 14.0 min at 80 ns (see below); the default tolerance gives the same figures within 0.1 dB as `reltol=1e-4`, which took 34 to 49 min at 80 ns |
-| `detector_transfer` | 120 ns, eight detectors | four | 2.1 min, against 4.7 min at 250 ns (see below) |
+| `detector_transfer` | 120 ns, eight detectors | four | 1.3 min, against 4.7 min at 250 ns (see below) |
 | `detector_pole`, `opamp`, `startup`, `cmd_ac`, `icomp_spread`, `offset` | | four, or tt with 30 samples | under 2.5 min each |
 
 The whole `signoff run` therefore holds about 600 CPU minutes, three times the 200 that CI aims at,
@@ -59,35 +59,48 @@ the planted fault, against the 200 that design review row C8 asks for.
 Two block benches ran longer than their figures need. `detector_trap` now stops at 60 ns and
 averages the readings from 50 to 60 ns, where it ran to 80 ns and read from 65 ns.
 `detector_transfer` now stops at 120 ns and reads from 100 to 120 ns, where it ran to 250 ns and
-read from 200 ns. The harmonics at the tap and at `rfout` have settled well before 50 ns. The
-peak ratio spread of `detector_trap` still creeps down slowly at 80 ns, so the shorter run reads
-it up to 0.01 dB higher, which is on the safe side of its row.
+read from 200 ns, and its maximum step is 10 ps instead of 5 ps. The harmonics at the tap and at
+`rfout` have settled well before 50 ns. The peak ratio spread of `detector_trap` still creeps
+down slowly at 80 ns, so the shorter run reads it up to 0.01 dB higher, which is on the safe side
+of its row. In `detector_transfer` the number of time points is set by the maximum step, so
+`reltol=1e-4` costs nothing against the default tolerance (133 s at 120 ns, tt, with the same
+figures within 0.005 dB) and stays. `detector_trap` keeps its 5 ps step, because 10 ps saved only
+6 % (594 s against 629 s at 60 ns, tt) and moved the third harmonic at the tap by 0.12 dB and
+the trap rejection by 0.33 dB.
 
 Each "present deck" run below is the bench's `run.sp` from `signoff sim` with `rusage
 totalcputime` added at stops along the transient, run by hand with `ngspice -b` at one corner.
 The CPU time at a stop is what a run that ends there costs, and the figures of a "cut" come from
 the same waveform cut at the stop, with the same harmonics and averages as the new deck. The
-`signoff sim signoff/ranpulse.toml BENCH --corner tt` runs of the new decks confirm the cut
-figures, and their times are wall times from the run folder. Five to seven simulations shared the
-eight cores throughout.
+runs named `signoff sim` are `signoff sim signoff/ranpulse.toml BENCH --corner CORNER` on the
+shortened deck, and their times are wall times from the run folder. "New deck" runs are the
+`run.sp` of such a run with the final deck and `rusage` added, run by hand. Four to seven
+simulations shared the eight cores throughout.
 
-| Bench | Corner | Run | Length | CPU (s) | Row figures |
+| Bench | Corner | Run | Length, step | CPU (s) | Row figures |
 |---|---|---|---|---|---|
-| `detector_trap` | tt | present deck | 80 ns | 842 | 22.00 dB, -34.77 dBc, 0.096 dB |
-| | tt | cut | 60 ns | 643 | 22.00 dB, -34.77 dBc, 0.105 dB |
-| | tt | new deck, `signoff sim` | 60 ns | 629 | 21.99 dB, -34.77 dBc, 0.105 dB |
-| | ff_cold | present deck | 80 ns | 975 | 19.57 dB, -33.14 dBc, 0.344 dB |
-| | ff_cold | cut | 60 ns | 731 | 19.57 dB, -33.14 dBc, 0.348 dB |
-| `detector_transfer` | tt | present deck | 250 ns | 285 | 15.73 dB, 10.19 dBm (372.7 mV) |
-| | tt | cut | 120 ns | 136 | 15.73 dB, 10.18 dBm (372.2 mV) |
-| | tt | new deck, `signoff sim` | 120 ns | 127 | 15.73 dB, 10.18 dBm (372.2 mV) |
-| | ff_cold | present deck | 250 ns | 258 | 14.12 dB, 10.30 dBm (355.7 mV) |
-| | ff_cold | cut | 120 ns | 127 | 14.12 dB, 10.29 dBm (355.4 mV) |
+| `detector_trap` | tt | present deck | 80 ns, 5 ps | 842 | 22.00 dB, -34.77 dBc, 0.096 dB |
+| | tt | cut | 60 ns, 5 ps | 643 | 22.00 dB, -34.77 dBc, 0.105 dB |
+| | tt | `signoff sim` | 60 ns, 5 ps | 629 | 21.99 dB, -34.77 dBc, 0.105 dB |
+| | ff_cold | present deck | 80 ns, 5 ps | 975 | 19.57 dB, -33.14 dBc, 0.344 dB |
+| | ff_cold | cut | 60 ns, 5 ps | 731 | 19.57 dB, -33.14 dBc, 0.348 dB |
+| | ff_cold | `signoff sim` | 60 ns, 5 ps | 704 | 19.57 dB, -33.14 dBc, 0.347 dB |
+| `detector_transfer` | tt | present deck | 250 ns, 5 ps | 285 | 15.73 dB, 10.187 dBm |
+| | tt | cut | 120 ns, 5 ps | 136 | 15.73 dB, 10.176 dBm |
+| | tt | `signoff sim` | 120 ns, 5 ps | 127 | 15.73 dB, 10.176 dBm |
+| | tt | new deck | 120 ns, 10 ps | 75 | 15.73 dB, 10.168 dBm |
+| | tt | `signoff sim` | 120 ns, 10 ps | 66 | 15.73 dB, 10.168 dBm |
+| | ff_cold | present deck | 250 ns, 5 ps | 258 | 14.12 dB, 10.300 dBm |
+| | ff_cold | cut | 120 ns, 5 ps | 127 | 14.12 dB, 10.291 dBm |
+| | ff_cold | `signoff sim` | 120 ns, 5 ps | 114 | 14.12 dB, 10.291 dBm |
+| | ff_cold | new deck | 120 ns, 10 ps | 82 | 14.12 dB, 10.286 dBm |
+| | ff_cold | `signoff sim` | 120 ns, 10 ps | 69 | 14.12 dB, 10.286 dBm |
 
 The `detector_trap` figures are the trap rejection, the third harmonic at the tap and the peak
 ratio spread. The `detector_transfer` figures are the predicted linear range and full-command
-level, with the predicted tap amplitude at full command in parentheses. Scaled by these ratios,
-the CI minutes of both benches fall from about 116 to about 78 over the four corners.
+level (the post prints the level to 0.01 dB, and the third decimal is taken from its tables).
+Scaled by these ratios, the CI minutes of both benches fall from about 116 to about 72 over the
+four corners.
 
 ## Closed-loop lengths
 
@@ -95,13 +108,18 @@ The closed-loop benches keep their lengths, because the loop still rings slowly 
 and a shorter window lands on another part of the ring. `full` cut at 400 ns fails its settling
 check at ss_hot, and at ff_cold the same cut moves the drain efficiency by 0.097 points and key-on
 by 1.8 %. `step` cut at 900 ns still passes its settling check at tt, but the settling time moves
-by 5 %. The runs are made the same way as above.
+by 5 %. A longer maximum step does not help either. With `tran 20p 450n 0 50p` the stage's edges
+still set the step once it switches, the solver rejects more steps, and `full` took 961 s at tt
+against 944 s, with the same figures within 0.011 dB, 0.08 points and 1.3 %. At ff_cold it ran
+slower than the present deck from the start (495 s against 432 s at 200 ns) and was stopped at
+250 ns. The runs are made the same way as above.
 
 | Bench | Corner | Run | Length | CPU (s) | Figures |
 |---|---|---|---|---|---|
 | `full` | tt | present deck | 450 ns | 944 | 10.076 dBm, 43.41 %, key-on 112.2 ns |
 | | tt | cut | 400 ns | 845 | 10.080 dBm, 43.43 %, key-on 112.2 ns |
 | | tt | cut | 350 ns | 735 | 10.052 dBm, 43.33 %, key-on 111.8 ns |
+| | tt | 50 ps maximum step | 450 ns | 961 | 10.065 dBm, 43.49 %, key-on 110.7 ns |
 | | ss_hot | present deck | 450 ns | 655 | 9.794 dBm, 40.29 %, key-on 143.1 ns |
 | | ss_hot | cut | 400 ns | 564 | not settled, -0.080 dB in 50 ns |
 | | ff_cold | present deck | 450 ns | 1035 | 10.100 dBm, 45.17 %, key-on 109.1 ns |
