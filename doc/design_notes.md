@@ -220,7 +220,8 @@ absent and keys on from below when it returns. The trip point is 0.38 to 0.44 V 
 corners and 0.32 to 0.49 V at the crossings of the ranges (DC sweeps of the cell alone), well
 under the 0.75 V drain supply. `late_vdrain` at tt now recovers in 101 ns and peaks 0.43 dB above
 the full-command level, against 269 ns and 2.95 dB with the clamp alone (`signoff sim
-signoff/ranpulse.toml late_vdrain --corner tt`). The first version inverted the flag once too
+signoff/ranpulse.toml late_vdrain --corner tt`, before the latch pair's faster clear), and at
+ss_cold, with it, 94 ns and 0.38 dB. The first version inverted the flag once too
 often and held the loop in reset with the supply present, which the same bench showed as no
 output at all.
 
