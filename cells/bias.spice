@@ -21,8 +21,21 @@ XMOC ibias_cmd vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA for cmd_in
 XMOF ifloor vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA for the PWM floor
 XMOT iclamp vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA for the top clamp of vint
 
-* reference for the icomp cell, which is placed with the integrator
-XMOR iref_comp vn vss vss sg13_lv_nmos w=20u l=2u $ 5 uA; its drop over XRb follows the moderate-inversion core, PTAT plus a constant part
+* reference of its own for the icomp cell, a beta multiplier on a PMOS pair near weak inversion
+* Most of its resistor is rsil, whose temperature coefficient is about 3000 ppm/K above that of
+* the rppd input resistor. This takes c from PTAT to the flatter shape that detector_transfer asks for.
+XMCA cp cp vdd vdd sg13_lv_pmos w=270u l=4.5u ng=18 $ eighteen 15 um by 4.5 um units at 0.38 uA each, near weak inversion; the area holds the pair's offset under 0.1 mV at one sigma
+XMCB cn cp cs vdd sg13_lv_pmos w=2160u l=4.5u ng=144 $ eight times XMCA; its well sits at vdd, so the drop is close to UT ln 8 with no slope factor
+XRc vdd csx vss rppd w=4u l=38u b=0 $ 2.5 kohm, the rppd share of the 9.7 kohm that sets 6.9 uA at tt, 4 um wide for matching
+XRs csx cs vss rsil w=1u l=1038u b=0 $ 7.2 kohm, length set in simulation for c of 12.7 mV at ss_cold, 1 um wide for matching
+XMCN1 cn cn vss vss sg13_lv_nmos w=8u l=40u ng=4 $ four 2 um by 40 um units in strong inversion; long for matching, short enough for the loop to settle
+XMCN2 cp cn vss vss sg13_lv_nmos w=8u l=40u ng=4 $ matched to XMCN1, returns the XMCB current to XMCA
+XMCN3 iref_comp cn vss vss sg13_lv_nmos w=4u l=40u ng=2 $ two XMCN1 units, half the core current (3.4 uA at tt) for the icomp diode
+
+* start-up of the icomp reference: injects into cn until a copy of its current lifts csu
+XMCS csu cp vdd vdd sg13_lv_pmos w=270u l=4.5u ng=18 $ copy of XMCA, able to source 6.9 uA at tt against the pull-down
+XMCD csu vdd vss vss sg13_lv_nmos w=0.5u l=120u $ always-on pull-down, 0.4 to 1.3 uA over the corners
+XMCI cn csu vdd vdd sg13_lv_pmos w=0.5u l=4u $ injector, off once csu is near vdd
 
 * detector gate bias: a copy of the follower at its current density over a bleed-type resistor
 XMVB vb vp vdd vdd sg13_lv_pmos w=5u l=2u $ one 2.5 uA unit

@@ -591,3 +591,60 @@ from a well tie (LU.a, KLayout's full deck). The load is drawn as two halves wit
 
 **Gate contacts on a minimum device.** A single contact left of the centre of a 0.6 um gate bar
 made a 0.11 um notch where the Metal1 stub met the bar (M1.a). The contacts are centred on the bar.
+
+## Compensation current reference
+
+`icomp` takes its 3.4 uA reference from a beta multiplier of its own in `bias`, which replaces the
+5 uA copy `XMOR` of the bias core. The core and its outputs are unchanged. The pair `XMCA`,
+`XMCB` (K = 8) runs near weak inversion with its well at vdd, so the drop over its resistor is
+close to UT ln 8. The resistor is 2.5 kohm of rppd in series with 7.2 kohm of rsil. Because c is
+`icomp` times the rppd input resistor, an rppd resistor alone would make c PTAT, and the rsil share
+with its higher temperature coefficient flattens it. The rsil length sets c at ss_cold.
+
+| Corner | c | Predicted range | Full-command level |
+|---|---|---|---|
+| tt | 14.27 mV | 17.12 dB | 10.30 dBm |
+| ss_hot | 14.05 mV | 15.78 dB | 9.85 dBm |
+| ss_cold | 12.67 mV | 19.05 dB | 9.01 dBm |
+| ff_cold | 14.47 mV | 16.79 dB | 10.51 dBm |
+
+The table comes from `signoff sim signoff/ranpulse.toml detector_transfer --corner CORNER`.
+`icomp` spreads by 0.39 % at one sigma (`icomp_spread`, tt, 30 samples). As a reading that is
+about 0.06 mV, where the offset budget above still counts 0.6 mV for the old cell. Taken one group
+at a time in an exploratory DC deck, the NMOS mirror is the largest share (0.28 %), then the
+`icomp` mirror (0.14 %), the pair (0.11 %) and the resistors (0.05 %).
+
+The other bias outputs read the same before and after, to the digits shown (exploratory DC deck of
+`bias`, `icomp` and `cmd_in` with the outputs at vdd and `cmd_in` at full command):
+
+| Corner | ibias_int | ifloor, iclamp | vbias | i_cmd at full command |
+|---|---|---|---|---|
+| tt | 11.875 uA | 5.937 uA | 487.1 mV | 2.125 uA |
+| ss_hot | 11.466 uA | 5.733 uA | 521.9 mV | 1.855 uA |
+| ss_cold | 7.686 uA | 3.843 uA | 494.8 mV | 1.871 uA |
+| ff_cold | 15.193 uA | 7.597 uA | 472.7 mV | 2.401 uA |
+
+**The full-command level leaves c a window of 0.25 mV at ss_cold.** With c swept in the
+prediction on the detector table of each corner, the range jumps from under 12 dB to about 19 dB
+once c passes a threshold, then falls slowly. At ss_cold the threshold is 12.6 mV, and above
+12.85 mV the full-command level drops under 9 dBm, because c is subtracted from the full-command
+reading. c is therefore set at 12.7 mV there. The thresholds are 13.2 mV at tt, 11.4 mV at ss_hot
+and 11.0 mV at ff_cold, and the range stays above 15 dB up to 19.0, 15.0 and 18.0 mV. The detector
+thus asks for a c that rises by about 10 % from ss_cold to tt and no further to ss_hot, which is
+flatter than PTAT. Only a larger full-scale command current would widen the window at ss_cold.
+
+**A PTAT c missed 15 dB at ss_hot.** With an rppd resistor alone, c read 16.6, 19.3, 12.7 and
+13.4 mV at tt, ss_hot, ss_cold and ff_cold, and the predicted range at ss_hot was 13.7 dB
+(`detector_transfer` at tt and ss_cold, the other corners from the exploratory DC deck on their
+detector tables). About three quarters of the resistor is now rsil.
+
+**Long NMOS units slowed the start of the reference.** The first cut ran at 2 uA with NMOS units
+of 2 um by 80 um and then 160 um, which met the spread, but `icomp` came within 2 % of its final
+value only 12 to 25 us after a 1 us supply ramp at tt, because the loop's NMOS gates charged
+through a small gm. Units of 2 um by 40 um at 2 uA settled faster but spread by 0.5 % (exploratory DC deck on the same 30 seeds). The core
+now runs at 6.9 uA, which keeps the 40 um units in strong inversion, and `icomp` comes within 2 %
+6.2 to 11.6 us after the supply reaches 95 % of a 1 us ramp (exploratory transient deck, all
+four corners). The rest is shared by the loop and the slew of the 96-unit `icomp` diode from vdd.
+This is over the 5 us that the specification gives the bias reference, and `startup` reads only
+`ibias_int`, so it is not caught there. It is not mended. With a 100 us ramp `icomp` has settled
+by the time the supply reaches 95 %.
