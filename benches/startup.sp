@@ -1,7 +1,8 @@
 Bias reference start-up after supply ramps of 1 us and 100 us
 
 * Two copies, each with its own ramp. Each reads its own ibias_int output through Vsense into the
-* integrator's diode load; the post script judges settling from 95 % of the final supply.
+* integrator's diode load, and its own icomp output through Vsum. The post script judges settling
+* from 95 % of the final supply.
 
 Vfast vdd_fast 0 pwl(0 0 1u {vdd})
 Xfast ib_fast ic_fast if_fast icomp_fast vb_fast vdd_fast vdd_fast 0 bias
@@ -22,9 +23,9 @@ Xcomp_slow icomp_slow comp_slow vdd_slow 0 icomp
 Vsum_slow comp_slow 0 0.3
 
 .control
-save v(vdd_fast) vsense_fast#branch v(vdd_slow) vsense_slow#branch
+save v(vdd_fast) vsense_fast#branch vsum_fast#branch v(vdd_slow) vsense_slow#branch vsum_slow#branch
 tran 10n 120u
-wrdata startup.txt v(vdd_fast) vsense_fast#branch v(vdd_slow) vsense_slow#branch
+wrdata startup.txt v(vdd_fast) vsense_fast#branch vsum_fast#branch v(vdd_slow) vsense_slow#branch vsum_slow#branch
 .endc
 
 .end

@@ -32,10 +32,14 @@ XMCN1 cn cn vss vss sg13_lv_nmos w=8u l=40u ng=4 $ four 2 um by 40 um units in s
 XMCN2 cp cn vss vss sg13_lv_nmos w=8u l=40u ng=4 $ matched to XMCN1, returns the XMCB current to XMCA
 XMCN3 iref_comp cn vss vss sg13_lv_nmos w=4u l=40u ng=2 $ two XMCN1 units, half the core current (3.4 uA at tt) for the icomp diode
 
-* start-up of the icomp reference: injects into cn until a copy of its current lifts csu
-XMCS csu cp vdd vdd sg13_lv_pmos w=270u l=4.5u ng=18 $ copy of XMCA, able to source 6.9 uA at tt against the pull-down
-XMCD csu vdd vss vss sg13_lv_nmos w=0.5u l=120u $ always-on pull-down, 0.4 to 1.3 uA over the corners
-XMCI cn csu vdd vdd sg13_lv_pmos w=0.5u l=4u $ injector, off once csu is near vdd
+* start-up of the icomp reference: injects into cn and pulls cp down until a copy of its current lifts csu
+* XMCT holds csu low until the core carries about half its final current, because a release at
+* the current of XMCD alone left the core to creep the rest of the way for several us at ss_hot.
+XMCS csu cp vdd vdd sg13_lv_pmos w=270u l=4.5u ng=18 $ copy of XMCA, sources 6.9 uA at tt against the pull-downs
+XMCD csu vdd vss vss sg13_lv_nmos w=0.5u l=120u $ always-on pull-down, 0.4 to 1.3 uA over the corners, holds csu low before the core runs
+XMCT csu cn vss vss sg13_lv_nmos w=4u l=40u ng=2 $ two XMCN1 units, half the XMCS current once settled
+XMCI cn csu vdd vdd sg13_lv_pmos w=0.5u l=1.3u $ injector, off once csu is near vdd; length set in simulation between a slow start at ss_cold and overshoot at tt
+XMCJ vss csu cp cp sg13_lv_pmos w=1u l=1u $ slews the 38 pF of cp while csu is low, off once csu is above cp
 
 * detector gate bias: a copy of the follower at its current density over a bleed-type resistor
 XMVB vb vp vdd vdd sg13_lv_pmos w=5u l=2u $ one 2.5 uA unit

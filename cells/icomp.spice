@@ -3,8 +3,16 @@
 .subckt icomp iref_comp icomp vdd vss
 
 * PMOS mirror of identical 2 um by 40 um units, long for strong inversion and matching
-XMD iref_comp iref_comp vdd vdd sg13_lv_pmos w=192u l=40u ng=96 $ diode, 96 units take the 3.4 uA reference
-XMO icomp iref_comp vdd vdd sg13_lv_pmos w=8u l=40u ng=4 $ four units, 0.14 uA at tt; 320 um2 of gate holds this pair's share of the spread near 0.15 %
+XMD iref_comp gate vdd vdd sg13_lv_pmos w=192u l=40u ng=96 $ diode, 96 units take the 3.4 uA reference
+XMO icomp gate vdd vdd sg13_lv_pmos w=8u l=40u ng=4 $ four units, 0.14 uA at tt; 320 um2 of gate holds this pair's share of the spread near 0.15 %
+
+* slew aid for the 58 pF diode gate
+* The diode closes through XRs, which carries no current once settled. While the reference exceeds
+* the diode current, the drop across XRs turns XMH on and pulls the gate down. XMK returns an
+* undershoot faster than XRs alone.
+XRs iref_comp gate vss rhigh w=0.5u l=92u b=0 $ 300 kohm, small enough to pass the reference at ss_cold, large enough to turn XMH on
+XMH vss iref_comp gate gate sg13_lv_pmos w=2u l=0.5u $ pull-down, sized in simulation against the gate undershoot at tt
+XMK gate gate iref_comp iref_comp sg13_lv_pmos w=20u l=0.5u $ clamp across XRs, off with no drop; wide for a low threshold
 
 Cwire_icomp icomp vss 10f $ wire-load estimate
 

@@ -238,17 +238,16 @@ def settle_after(time, values, start, tolerance=0.02):
 
 
 def startup(args):
-    time, s = load("startup.txt", ["vdd_fast", "i_fast", "vdd_slow", "i_slow"])
-    settles = {}
+    time, s = load("startup.txt", ["vdd_fast", "i_fast", "icomp_fast", "vdd_slow", "i_slow", "icomp_slow"])
+    figures = {}
     for ramp in ("fast", "slow"):
         supply = s[f"vdd_{ramp}"]
         reached = time[np.nonzero(supply >= 0.95 * supply[-1])[0][0]]
-        settles[ramp] = 1e6 * settle_after(time, s[f"i_{ramp}"], reached)
-    report({
-        "settle_fast_us": settles["fast"],
-        "settle_slow_us": settles["slow"],
-        "settle_us": max(settles.values()),
-    })
+        figures[f"settle_{ramp}_us"] = 1e6 * settle_after(time, s[f"i_{ramp}"], reached)
+        figures[f"settle_icomp_{ramp}_us"] = 1e6 * settle_after(time, s[f"icomp_{ramp}"], reached)
+    figures["settle_icomp_us"] = max(figures["settle_icomp_fast_us"], figures["settle_icomp_slow_us"])
+    figures["settle_us"] = max(figures.values())
+    report(figures)
 
 
 def main():

@@ -50,6 +50,43 @@ def test_settle_after_fails_while_still_moving():
         post.settle_after(time, time * 1e-3 + np.where(time > 0.999e-6, 0.5, 0.0), 0.0)
 
 
+def startup_vectors(time, bias_tau, icomp_tau):
+    # supplies ramp to 1.2 V in 1 us and 100 us; each current rises from its ramp's 95 % point
+    vectors = []
+    for ramp, reached, bias, icomp in ((1e-6, 0.95e-6, bias_tau, icomp_tau), (100e-6, 95e-6, 0.2e-6, 0.2e-6)):
+        since = np.clip(time - reached, 0.0, None)
+        vectors += [1.2 * np.clip(time / ramp, 0.0, 1.0), -12e-6 * (1 - np.exp(-since / bias)),
+                    0.14e-6 * (1 - np.exp(-since / icomp))]
+    return vectors
+
+
+def run_startup(tmp_path, monkeypatch, capsys, time, vectors):
+    write_vectors(tmp_path / "startup.txt", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.startup(None)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(printed)
+    return {name: float(value) for name, value in printed.items()}
+
+
+@pytest.mark.parametrize("bias_tau, icomp_tau", [(0.5e-6, 1e-6), (1e-6, 0.5e-6)])
+def test_startup_takes_the_later_current(tmp_path, monkeypatch, capsys, bias_tau, icomp_tau):
+    time = np.linspace(0, 120e-6, 12001)
+    figures = run_startup(tmp_path, monkeypatch, capsys, time, startup_vectors(time, bias_tau, icomp_tau))
+
+    # 2 % of the final value is reached after tau ln 50
+    assert figures["settle_icomp_us"] == pytest.approx(1e6 * icomp_tau * np.log(50), abs=0.02)
+    assert figures["settle_fast_us"] == pytest.approx(1e6 * bias_tau * np.log(50), abs=0.02)
+    assert figures["settle_us"] == pytest.approx(1e6 * max(bias_tau, icomp_tau) * np.log(50), abs=0.02)
+
+
+def test_startup_fails_without_the_icomp_column(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 120e-6, 12001)
+    vectors = startup_vectors(time, 0.5e-6, 1e-6)
+    with pytest.raises(ValueError):
+        run_startup(tmp_path, monkeypatch, capsys, time, [vectors[0], vectors[1], vectors[3], vectors[4]])
+
+
 def loop_vectors(time, amplitude, drain_current, duty):
     rfout = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
     pwm = 1.2 * ((time * FREQUENCY) % 1.0 < duty)

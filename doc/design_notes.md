@@ -645,6 +645,42 @@ through a small gm. Units of 2 um by 40 um at 2 uA settled faster but spread by 
 now runs at 6.9 uA, which keeps the 40 um units in strong inversion, and `icomp` comes within 2 %
 6.2 to 11.6 us after the supply reaches 95 % of a 1 us ramp (exploratory transient deck, all
 four corners). The rest is shared by the loop and the slew of the 96-unit `icomp` diode from vdd.
-This is over the 5 us that the specification gives the bias reference, and `startup` reads only
-`ibias_int`, so it is not caught there. It is not mended. With a 100 us ramp `icomp` has settled
-by the time the supply reaches 95 %.
+This is over the 5 us that the specification gives the bias reference. `startup` now reads the
+`icomp` output of each copy as well and reports `settle_icomp_us`, and `settle_us` is the worst of
+all the currents it reads. With a 100 us ramp `icomp` has settled by the time the supply reaches
+95 %.
+
+**The icomp diode gate settles slowly on its own.** The 96-unit diode has 58 pF of gate and 45 uS
+of transconductance at tt, a time constant of 1.3 us, and this is the same for every mirror built
+from these units at this current density. It has to fall about 0.45 V from vdd at the reference
+current. A slew aid now sits in `icomp`. The diode closes through a 300 kohm rhigh resistor
+`XRs`, which carries no current once settled. While the reference exceeds the diode current, the
+drop across `XRs` turns the pull-down `XMH` on. `XMK` clamps the drop in the other direction. A
+larger resistor or a stronger pull-down made the gate undershoot at tt, and the undershoot then
+decays with the native time constant. A smaller resistor limits the slew at ss_cold and ss_hot,
+where the gate sits low.
+
+**The icomp core was left to creep after the start-up let go.** The injector `XMCI` was off once
+`XMCS` outran the always-on pull-down `XMCD`, about 1 uA, so at ss_hot the core was released far
+below its current and crept the rest of the way for several us. `XMCT`, two NMOS units, now holds
+`csu` low until the core carries about half its current, `XMCJ` slews `cp` with the injector, and
+`XMCI` is shorter. A stronger injector made the core overshoot at tt, which the `icomp` gate then
+follows.
+
+With both changes `icomp` comes within 2 % between 2.8 and 5.3 us after the supply reaches 95 % of
+the 1 us ramp, where it took 8.5 us at tt before. The table comes from `signoff sim signoff/ranpulse.toml startup --corner CORNER`.
+
+| Corner | settle_icomp_us | settle_fast_us | settle_slow_us |
+|---|---|---|---|
+| tt | 5.32 us | 0.11 us | 2.30 us |
+| ss_hot | 5.34 us | 0.11 us | 2.33 us |
+| ss_cold | 2.81 us | 0.13 us | 2.83 us |
+| ff_cold | 4.88 us | 0.26 us | 4.59 us |
+
+The aid draws only leakage once settled. In an exploratory DC deck of `bias` and `icomp`, the
+`icomp` output moved by 0.03 % at most over the four corners, about 0.005 mV of c. `icomp` spreads
+by 0.40 % at one sigma (`icomp_spread`, tt, 30 samples). RUNNOTE
+
+This is still over the 5 us at tt and ss_hot. The rest is the 1.3 us time constant of the diode
+after the core's overshoot at tt and after the slew at ss_hot, and it is not mended. Fewer, shorter
+units would shorten it, at a cost in `icomp_spread`.
