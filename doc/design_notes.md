@@ -679,7 +679,9 @@ the 1 us ramp, where it took 8.5 us at tt before. The table comes from `signoff 
 
 The aid draws only leakage once settled. In an exploratory DC deck of `bias` and `icomp`, the
 `icomp` output moved by 0.03 % at most over the four corners, about 0.005 mV of c. `icomp` spreads
-by 0.40 % at one sigma (`icomp_spread`, tt, 30 samples). RUNNOTE
+by 0.40 % at one sigma (`icomp_spread`, tt, 30 samples). `detector_transfer` reads c at 14.27, 14.05, 12.67
+and 14.47 mV at tt, ss_hot, ss_cold and ff_cold, with the ranges and full-command levels of the
+table above, which is the same as before to the digits shown.
 
 This is still over the 5 us at tt and ss_hot. The rest is the 1.3 us time constant of the diode
 after the core's overshoot at tt and after the slew at ss_hot, and it is not mended. Fewer, shorter
