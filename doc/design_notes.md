@@ -658,3 +658,98 @@ The table is from `signoff sim signoff/ranpulse.toml pwm_sweep --corner CORNER` 
 ss_cold also shows a 0.1 % fall of duty at the top of the 48 % carrier, where the pulse reaches
 the end of the stretched carrier window. Still open are the slope at both cold corners, the onset
 and the duty at reset at ss_cold, and the top margin at tt and ss_hot, 0.07 and 0.31 points short.
+
+## Compensation current reference
+
+`icomp` takes its 3.4 uA reference from a beta multiplier of its own in `bias`, which replaces the
+5 uA copy `XMOR` of the bias core. The core and its outputs are unchanged. The pair `XMCA`,
+`XMCB` (K = 8) runs near weak inversion with its well at vdd, so the drop over its resistor is
+close to UT ln 8. The resistor is 2.5 kohm of rppd in series with 7.2 kohm of rsil. Because c is
+`icomp` times the rppd input resistor, an rppd resistor alone would make c PTAT, and the rsil share
+with its higher temperature coefficient flattens it. The rsil length sets c at ss_cold.
+
+| Corner | c | Predicted range | Full-command level |
+|---|---|---|---|
+| tt | 14.27 mV | 17.12 dB | 10.30 dBm |
+| ss_hot | 14.05 mV | 15.78 dB | 9.85 dBm |
+| ss_cold | 12.67 mV | 19.05 dB | 9.01 dBm |
+| ff_cold | 14.47 mV | 16.79 dB | 10.51 dBm |
+
+The table comes from `signoff sim signoff/ranpulse.toml detector_transfer --corner CORNER`.
+`icomp` spreads by 0.39 % at one sigma (`icomp_spread`, tt, 30 samples). As a reading that is
+about 0.06 mV, where the offset budget above still counts 0.6 mV for the old cell. Taken one group
+at a time in an exploratory DC deck, the NMOS mirror is the largest share (0.28 %), then the
+`icomp` mirror (0.14 %), the pair (0.11 %) and the resistors (0.05 %).
+
+The other bias outputs read the same before and after, to the digits shown (exploratory DC deck of
+`bias`, `icomp` and `cmd_in` with the outputs at vdd and `cmd_in` at full command):
+
+| Corner | ibias_int | ifloor, iclamp | vbias | i_cmd at full command |
+|---|---|---|---|---|
+| tt | 11.875 uA | 5.937 uA | 487.1 mV | 2.125 uA |
+| ss_hot | 11.466 uA | 5.733 uA | 521.9 mV | 1.855 uA |
+| ss_cold | 7.686 uA | 3.843 uA | 494.8 mV | 1.871 uA |
+| ff_cold | 15.193 uA | 7.597 uA | 472.7 mV | 2.401 uA |
+
+**The full-command level leaves c a window of 0.25 mV at ss_cold.** With c swept in the
+prediction on the detector table of each corner, the range jumps from under 12 dB to about 19 dB
+once c passes a threshold, then falls slowly. At ss_cold the threshold is 12.6 mV, and above
+12.85 mV the full-command level drops under 9 dBm, because c is subtracted from the full-command
+reading. c is therefore set at 12.7 mV there. The thresholds are 13.2 mV at tt, 11.4 mV at ss_hot
+and 11.0 mV at ff_cold, and the range stays above 15 dB up to 19.0, 15.0 and 18.0 mV. The detector
+thus asks for a c that rises by about 10 % from ss_cold to tt and no further to ss_hot, which is
+flatter than PTAT. Only a larger full-scale command current would widen the window at ss_cold.
+
+**A PTAT c missed 15 dB at ss_hot.** With an rppd resistor alone, c read 16.6, 19.3, 12.7 and
+13.4 mV at tt, ss_hot, ss_cold and ff_cold, and the predicted range at ss_hot was 13.7 dB
+(`detector_transfer` at tt and ss_cold, the other corners from the exploratory DC deck on their
+detector tables). About three quarters of the resistor is now rsil.
+
+**Long NMOS units slowed the start of the reference.** The first cut ran at 2 uA with NMOS units
+of 2 um by 80 um and then 160 um, which met the spread, but `icomp` came within 2 % of its final
+value only 12 to 25 us after a 1 us supply ramp at tt, because the loop's NMOS gates charged
+through a small gm. Units of 2 um by 40 um at 2 uA settled faster but spread by 0.5 % (exploratory DC deck on the same 30 seeds). The core
+now runs at 6.9 uA, which keeps the 40 um units in strong inversion, and `icomp` comes within 2 %
+6.2 to 11.6 us after the supply reaches 95 % of a 1 us ramp (exploratory transient deck, all
+four corners). The rest is shared by the loop and the slew of the 96-unit `icomp` diode from vdd.
+This is over the 5 us that the specification gives the bias reference. `startup` now reads the
+`icomp` output of each copy as well and reports `settle_icomp_us`, and `settle_us` is the worst of
+all the currents it reads. With a 100 us ramp `icomp` has settled by the time the supply reaches
+95 %.
+
+**The icomp diode gate settles slowly on its own.** The 96-unit diode has 58 pF of gate and 45 uS
+of transconductance at tt, a time constant of 1.3 us, and this is the same for every mirror built
+from these units at this current density. It has to fall about 0.45 V from vdd at the reference
+current. A slew aid now sits in `icomp`. The diode closes through a 300 kohm rhigh resistor
+`XRs`, which carries no current once settled. While the reference exceeds the diode current, the
+drop across `XRs` turns the pull-down `XMH` on. `XMK` clamps the drop in the other direction. A
+larger resistor or a stronger pull-down made the gate undershoot at tt, and the undershoot then
+decays with the native time constant. A smaller resistor limits the slew at ss_cold and ss_hot,
+where the gate sits low.
+
+**The icomp core was left to creep after the start-up let go.** The injector `XMCI` was off once
+`XMCS` outran the always-on pull-down `XMCD`, about 1 uA, so at ss_hot the core was released far
+below its current and crept the rest of the way for several us. `XMCT`, two NMOS units, now holds
+`csu` low until the core carries about half its current, `XMCJ` slews `cp` with the injector, and
+`XMCI` is shorter. A stronger injector made the core overshoot at tt, which the `icomp` gate then
+follows.
+
+With both changes `icomp` comes within 2 % between 2.8 and 5.3 us after the supply reaches 95 % of
+the 1 us ramp, where it took 8.5 us at tt before. The table comes from `signoff sim signoff/ranpulse.toml startup --corner CORNER`.
+
+| Corner | settle_icomp_us | settle_fast_us | settle_slow_us |
+|---|---|---|---|
+| tt | 5.32 us | 0.11 us | 2.30 us |
+| ss_hot | 5.34 us | 0.11 us | 2.33 us |
+| ss_cold | 2.81 us | 0.13 us | 2.83 us |
+| ff_cold | 4.88 us | 0.26 us | 4.59 us |
+
+The aid draws only leakage once settled. In an exploratory DC deck of `bias` and `icomp`, the
+`icomp` output moved by 0.03 % at most over the four corners, about 0.005 mV of c. `icomp` spreads
+by 0.40 % at one sigma (`icomp_spread`, tt, 30 samples). `detector_transfer` reads c at 14.27, 14.05, 12.67
+and 14.47 mV at tt, ss_hot, ss_cold and ff_cold, with the ranges and full-command levels of the
+table above, which is the same as before to the digits shown.
+
+This is still over the 5 us at tt and ss_hot. The rest is the 1.3 us time constant of the diode
+after the core's overshoot at tt and after the slew at ss_hot, and it is not mended. Fewer, shorter
+units would shorten it, at a cost in `icomp_spread`.
