@@ -26,7 +26,7 @@ XRz cz out vss rppd w=1u l=77u b=0 $ 20 kohm, moves the zero into the left half 
 
 * vcmd across the resistor, then an eighth into the summing node
 XMC d out src vss sg13_lv_nmos w=16u l=2u $ 16 uA at full command; L 2 um for low leakage
-XRc src vss vss rppd w=2u l=138.5u b=0 $ 18.1 kohm, so the gain is vcmd / 145 kohm after the mirror; sets full command near 10 dBm
+XRc src vss vss rppd w=2u l=135.8u b=0 $ 17.75 kohm, so the gain is vcmd / 142 kohm after the mirror; sets full command near 10.4 dBm and keeps the ss_cold prediction over 9 dBm
 XMD d d vdd vdd sg13_lv_pmos w=16u l=2u ng=8 $ eight 2 um units, 16 uA at full command
 XMM n1 d vdd vdd sg13_lv_pmos w=2u l=2u $ one unit, an eighth
 XMN n1 n1 vss vss sg13_lv_nmos w=8u l=2u $ matched to XMO

@@ -750,6 +750,16 @@ by 0.40 % at one sigma (`icomp_spread`, tt, 30 samples). `detector_transfer` rea
 and 14.47 mV at tt, ss_hot, ss_cold and ff_cold, with the ranges and full-command levels of the
 table above, which is the same as before to the digits shown.
 
-This is still over the 5 us at tt and ss_hot. The rest is the 1.3 us time constant of the diode
-after the core's overshoot at tt and after the slew at ss_hot, and it is not mended. Fewer, shorter
-units would shorten it, at a cost in `icomp_spread`.
+This was still over the 5 us at tt and ss_hot, because of the 1.3 us time constant of the diode
+after the core's overshoot at tt and after the slew at ss_hot. The `icomp` units are now 30 um
+long instead of 40 um, which cuts that time constant by about a third. `icomp` then settles
+within 4.21, 3.09, 4.39 and 3.69 us at tt, ss_hot, ss_cold and ff_cold (`startup`), the spread is
+0.43 % (`icomp_spread`, tt, 30 samples), and 20 um units gave 0.50 %, at the row's limit.
+
+**The full-command prediction fell to 8.98 dBm at ss_cold.** With the 30 um units c read 12.70 mV
+there, and the shorter `detector_transfer` run reads the level about 0.015 dB lower, so the
+prediction at ss_cold came to 8.98 dBm against 9. The command gain is now 2 % higher (`XRc` of
+`cmd_in` 17.75 kohm instead of 18.1 kohm), which gives 10.42, 9.96, 9.13 and 10.64 dBm and
+predicted ranges of 17.19, 15.83, 19.13 and 16.88 dB at tt, ss_hot, ss_cold and ff_cold
+(`signoff sim signoff/ranpulse.toml detector_transfer --corner CORNER`). The ss_cold window for c
+stays narrow, and the command gain is the way to widen it.
