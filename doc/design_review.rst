@@ -161,16 +161,18 @@ the row stands in ``signoff/pending``.
      - Ratioed mirrors of unequal fingers, and a beta multiplier in moderate inversion, so
        the gains and ``icomp`` move with corner. ff_cold settles 2.2 dB low at full command.
      - serious
-     - Unit fingers in every ratioed mirror; ``icomp`` from a cell of its own with the
-       shape that the detector needs; ``i_cmd`` and ``icomp`` printed.
+     - Unit fingers in every ratioed mirror; ``icomp`` from a cell of its own fed by a
+       reference of its own in ``bias`` (a beta multiplier near weak inversion whose resistor
+       is mostly rsil), which gives c the flatter-than-PTAT shape that the detector needs;
+       ``i_cmd`` and ``icomp`` printed.
      - ``full`` and ``step`` at every corner; ``detector_transfer``.
    * - C5
      - ``icomp``'s mismatch (about 4 mV at three sigma at the detector input) sat outside the
        offset bench, and the total would exceed 5 mV.
      - serious
-     - ``icomp`` of large matched units placed with the integrator, its own spread row, and
-       an offset budget by contributor in the README.
-     - ``icomp_spread`` at tt, 30 seeded samples.
+     - ``icomp`` of large matched units (96 and 4 units of 2 um by 30 um) and a reference
+       of large units, its own spread row, and an offset budget by contributor in the README.
+     - ``icomp_spread`` at tt, 30 seeded samples; ``startup`` reads ``icomp`` too.
    * - C6
      - Levels were taken from windows that may not have settled; at ss_cold the step
        settled inside its final window.

@@ -584,10 +584,11 @@ whole bench gives a mean of 0.66 mV and 4.06 mV at three sigma about it, with `i
 | Integrator clamp, reset and bank switches | 0.005 |
 | Command input at zero command (its leak also sets most of the mean) | 0.54 |
 | All of the above together | 1.16 |
-| `icomp`, 2.9 % of its 21.5 mV as a reading (from `icomp_spread`) | about 0.6 |
+| `icomp`, 0.43 % of its 14.3 mV as a reading (from `icomp_spread`) | about 0.06 |
 
-The integrator load is the largest share. With `icomp` added in quadrature the three-sigma
-offset comes to about 4.6 mV plus the 0.66 mV mean, at the 5 mV limit.
+The integrator load is the largest share. The `icomp` share was about 0.6 mV with its first cell
+(2.9 % of 21.5 mV) and is about 0.06 mV with its own reference, so it adds less than 0.01 mV to
+the three-sigma figure.
 
 ## Layout
 

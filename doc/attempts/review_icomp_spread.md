@@ -14,4 +14,11 @@ most 0.5 %, 30 seeded samples at tt, `icomp_spread`).
 enlarging two of them, and what is left comes from the rest of the core. Reaching 0.5 % at one
 sigma needs the whole core and the copy at roughly ten times their gate area, redrawn with
 `XRb` reset for the same current, or an `icomp` taken as a ratio of the command input's own
-reference so that its spread tracks the command current. Neither is built yet.
+reference so that its spread tracks the command current.
+
+| Attempt | What changed | Sigma over mean | Run |
+|---|---|---|---|
+| 4 | A reference of its own for `icomp` in `bias`: a pair of 18 and 144 PMOS units near weak inversion, rppd and rsil in series, an NMOS mirror of 2 um by 40 um units, and an `icomp` mirror of 96 and 4 units of 2 um by 30 um. | 0.43 %, met | `signoff sim signoff/ranpulse.toml icomp_spread --corner tt --samples 30` |
+
+Attempt 4 meets the row. With 40 um `icomp` units it read 0.40 %, and with 20 um units 0.50 %;
+30 um keeps the start-up within 5 us (`startup`).
