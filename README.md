@@ -182,7 +182,7 @@ tt, 30 samples) and moves every sample by about -0.09 mV, because its threshold 
 | `offset` | Detector and integrator offset at the detector input, 30 mismatch samples |
 | `icomp_spread` | `icomp` under mismatch, 30 samples |
 | `opamp` | Integrator op-amp phase margin in both bank settings |
-| `startup` | Bias reference settling after 1 us and 100 us supply ramps |
+| `startup` | Settling of the op-amp bias current and of `icomp` after 1 us and 100 us supply ramps; the figure is the slowest of them |
 | `pa_sweep` | Power stage alone against drive duty, and narrow drives down to the driver's drop edge: power, efficiency, losses, floor below full command, smallest whole gate pulse |
 | `pwm_sweep` | Duty against `vint` above the reset level with 48 % and 52 % carriers: onset, top of range, slope, longest delay and the latch pair's headroom |
 | `en_phase` | `en` released at ten carrier phases with `vint` at rest, after the line reference is ready |
