@@ -764,3 +764,20 @@ prediction at ss_cold came to 8.98 dBm against 9. The command gain is now 2 % hi
 predicted ranges of 17.19, 15.83, 19.13 and 16.88 dB at tt, ss_hot, ss_cold and ff_cold
 (`signoff sim signoff/ranpulse.toml detector_transfer --corner CORNER`). The ss_cold window for c
 stays narrow, and the command gain is the way to widen it.
+
+**The step ratio at tt came out 0.55 dB short.** With c at 14.3 mV at tt, set for the range and
+for the full-command level at ss_cold, the -8 to -2 dB step gave a ratio of 5.45 dB (`step`, tt,
+clean-clone CI of the revision with this reference), against at most 0.5 dB of error at tt. The
+static transfer predicted from that run's `detector_transfer` tables gives the same, 0.57 dB, and
+shows what c each figure asks for:
+
+| c at the corner | 12.9 mV | 14.3 mV (tt now) | 15.0 mV | 16.6 mV | 18.0 mV |
+|---|---|---|---|---|---|
+| Ratio error at tt | 0.63 dB | 0.57 dB | 0.54 dB | 0.46 dB | 0.40 dB |
+| Full-command level at ss_cold | 9.12 dBm | | 9.04 dBm | 8.98 dBm | 8.93 dBm |
+
+The step row wants c near 17 to 18 mV at tt, and the full-command level at ss_cold wants c under
+about 15.5 mV there, while the range at ss_cold needs at least 12.6 mV. A c that rises by about
+20 % from -40 C to 27 C meets all three, which is close to the PTAT shape of an rppd resistor
+alone (16.6 mV at tt and 12.7 mV at ss_cold, see above) scaled up by about 5 %. This is not built
+yet.
