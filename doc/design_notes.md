@@ -781,3 +781,17 @@ about 15.5 mV there, while the range at ss_cold needs at least 12.6 mV. A c that
 20 % from -40 C to 27 C meets all three, which is close to the PTAT shape of an rppd resistor
 alone (16.6 mV at tt and 12.7 mV at ss_cold, see above) scaled up by about 5 %. This is not built
 yet.
+
+**The closed-loop decks lost their operating point at ss_cold.** After the icomp reference joined
+`bias`, `full`, `step` and `late_vdrain` at ss_cold stopped before the transient: dynamic and
+true gmin stepping and source stepping failed, and every node went to NaN (clean-clone CI of the
+revision with this reference). The same decks ran at ss_cold with the former `bias` and `icomp`
+(`full` read 8.34 dBm, 35.9 % and a key-on of 114 ns, and `late_vdrain` 94 ns and 0.38 dB, on
+scratch copies with the faster latch pair). An operating point of the `full` deck alone at ss_cold
+(`op` in place of `tran`, from the CI's run folder) fails with the committed cells and with the
+former `icomp` on the new `bias`, and converges with the former `bias` and the new `icomp`, and
+with the new `bias` when `icomp` has no slew aid. The failure therefore comes from the new
+reference and its start-up meeting the rest of the IP in the solver's stepping, not from one
+device, and no device is out of its range in the converged cases. It is not mended: the reference's
+start-up and the slew aid need an operating point that the solver reaches from zero at ss_cold in
+the whole deck.
