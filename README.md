@@ -20,48 +20,48 @@ and the detector pair and the integrator are drawn, checked and extracted.
 
 ## Results
 
-Figures from the clean-clone CI run of revision bc44220 (`signoff run signoff/ranpulse.toml`),
-with the detector pair and integrator simulated from their extracted layouts unless the row says
-otherwise. tt is 1.2 V, 27 C and `vdrain` 0.825 V. Every row not met stands in `signoff/pending`
-with its reason. "Not settled" means the post found the level still moving by more than 0.05 dB
-in 50 ns, so the row has no value at that corner.
+Figures from the clean-clone CI run of revision 1d97a3a (`signoff run signoff/ranpulse.toml`,
+about 63 minutes for the whole `.ci/run` on eight cores), with the detector pair and integrator
+simulated from their extracted layouts unless the row says otherwise. tt is 1.2 V, 27 C and
+`vdrain` 0.825 V. That run ended SIGNOFF FAIL, because rows that it found open were not yet on the
+pending list; they are now, each with its reason. "No operating point" means that the closed-loop
+deck stopped before its transient at ss_cold (see `doc/design_notes.md`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
 |---|---|---|---|---|---|---|---|
-| Output power at full command | at least 8 dBm | 10.08 dBm | 9.79 dBm | not settled, rings near 8.3 dBm | 10.10 dBm | extracted | `full` |
-| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.4 % | 40.3 % | not settled | 45.2 % | extracted | `full` |
-| Driver power, stated apart | | 38.7 mW | 28.1 mW | | 51.1 mW | extracted | `full` |
-| Overall efficiency, driver included | | 16.4 % | 18.4 % | | 13.9 % | extracted | `full` |
-| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.07 mW | 0.84 mW | | 1.40 mW | extracted | `full` |
-| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 143 ns | not settled | 109 ns | extracted | `full` |
-| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 212 ns | -8 dB level rings | -8 dB level rings | 201 ns | extracted | `step` |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.42 dB | | | 0.07 dB | extracted | `step` |
-| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 4.60 mV | | | | extracted | `offset` |
+| Output power at full command | at least 8 dBm | 10.33 dBm | 10.10 dBm | no operating point | 10.44 dBm | extracted | `full` |
+| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 44.3 % | 41.3 % | no operating point | 46.3 % | extracted | `full` |
+| Driver power, stated apart | | 38.7 mW | 28.2 mW | | 51.1 mW | extracted | `full` |
+| Overall efficiency, driver included | | 17.1 % | 19.3 % | | 14.8 % | extracted | `full` |
+| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.30 mW | 1.02 mW | | 1.68 mW | extracted | `full` |
+| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | no operating point | 126 ns | extracted | `full` |
+| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 210 ns | -8 dB level still moving | no operating point | 200 ns | extracted | `step` |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.555 dB (missed) | | | 0.337 dB | extracted | `step` |
+| Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 3.76 mV | | | | extracted | `offset` |
 | Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1, 72.6 | 85.3, 75.6 | 84.2, 77.6 | 80.3, 67.8 | extracted | `opamp` |
-| Predicted static linear range | at least 12 dB (stretch 15) | 15.7 dB | 14.1 dB | 9.8 dB (missed) | 14.1 dB | schematic tap network, extracted pair | `detector_transfer` |
-| Predicted full-command level | at least 9 dBm | 10.19 dBm | 9.69 dBm | 9.06 dBm | 10.30 dBm | schematic tap network, extracted pair | `detector_transfer` |
+| Bias and icomp start-up after a 1 us ramp | at most 5 us | 4.21 us | 3.09 us | 4.39 us | 4.59 us | schematic | `startup` |
+| Predicted static linear range | at least 12 dB (stretch 15) | 17.19 dB | 15.83 dB | 19.13 dB | 16.88 dB | schematic tap network, extracted pair | `detector_transfer` |
+| Predicted full-command level | at least 9 dBm | 10.42 dBm | 9.96 dBm | 9.13 dBm | 10.64 dBm | schematic tap network, extracted pair | `detector_transfer` |
+| icomp spread, sigma over mean of 30 samples | at most 0.5 % | 0.43 % | | | | schematic | `icomp_spread` |
 | Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
-| Key-on and restart overshoot | at most 10 % | 6.0 %, 6.2 % | | | 13.1 %, 12.2 % (missed) | extracted | `events` |
-| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 269 ns, 2.95 dB (missed) | | not settled | | extracted | `late_vdrain` |
+| Key-on and restart overshoot | at most 10 % | 6.1 %, 6.2 % | | | 18.4 %, 18.0 % (missed) | extracted | `events` |
+| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 100 ns, 0.45 dB | | no operating point | | extracted | `late_vdrain` |
 
 The PWM line runs on a unit current referenced to the carrier period (`pwm_ref`). Its duty curve
 from the same run (`pwm_sweep`, schematic):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| First pulse above the reset level | 50 to 100 mV | 80 mV | 120 mV (missed) | 70 mV | 30 mV (missed) |
-| Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 0 % | 12.0 % (missed) |
-| Slope from 15 to 35 % duty | 119 to 199 %/V | 145 %/V | 142 %/V | 316 %/V (missed) | 238 %/V (missed) |
-| Top of range above the 38 % full-command duty | at least 10 % | 9.7 % (missed) | 5.8 % (missed) | 3.5 % (missed) | 17.6 % |
-| Period less longest delay and clear time | at least 0 ps | 184 ps | 16 ps | 276 ps | 164 ps |
+| First pulse above the reset level | 50 to 100 mV | 60 mV | 60 mV | 40 mV (missed) | 60 mV |
+| Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 12.0 % (missed) | 0 % |
+| Slope from 15 to 35 % duty | 119 to 199 %/V | 140 %/V | 132 %/V | 211 %/V (missed) | 219 %/V (missed) |
+| Top of range above the 38 % full-command duty | at least 10 % | 9.9 % (missed) | 9.7 % (missed) | 18.8 % | 16.4 % |
+| Period less longest delay and clear time | at least 0 ps | 290 ps | 150 ps | 40 ps | 285 ps |
 | Delayed edges lost | none | none | none | none | none |
-| Largest fall of duty as `vint` rises | 0 % | 0 % | 1.2 % (missed) | 27.6 % (missed) | 0 % |
+| Largest fall of duty as `vint` rises | 0 % | 0 % | 0 % | 0.1 % (missed) | 0 % |
 
-At ss_cold the duty folds back to zero from 300 mV above the reset level, and the steep curve
-there makes the loop ring in `full` and `step`. `en_phase` gives 0 % at tt, ss_hot and ff_cold,
-and its ten-generator deck does not reach an operating point at ss_cold. The curve's corner
-spread now comes from the line and the steal pair, not from the unit current
-(`doc/design_notes.md`).
+`en_phase` gives 0 % at every corner. The latch pair no longer locks at zero at ss_cold, and the
+cold corners' steeper curve is what still rings the loop at ff_cold on key-on (`doc/design_notes.md`).
 
 ## Getting started
 
@@ -73,7 +73,7 @@ the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | Sets up the Python environment, draws and extracts the core, and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
-| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It takes about 100 minutes on eight cores (`doc/run_times.md`). |
+| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It took about 63 minutes on eight cores in the last clean-clone run (`doc/run_times.md`). |
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 `make staircase` (closed-loop command staircase, `doc/staircase.md`), `make corners-long` (the long
