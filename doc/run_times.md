@@ -128,3 +128,25 @@ slower than the present deck from the start (495 s against 432 s at 200 ns) and 
 | `step` | tt | present deck | 950 ns | 1997 | 0.421 dB track error, 211.7 ns settling |
 | | tt | cut | 900 ns | 1897 | 0.434 dB track error, 222.4 ns settling |
 | | tt | cut | 850 ns | 1792 | not settled, -0.123 dB in 50 ns |
+
+## Clean-clone CI of revision 1d97a3a
+
+The whole `.ci/run` took about 63 minutes on eight cores, and the specification check of
+`signoff/ranpulse.toml` 3733 s. Minutes are taken from the start of each run's deck to its last
+file, from the CI's run folders. The closed-loop decks at ss_cold (`full`, `step`,
+`late_vdrain`) stopped at their operating point within a minute, so this run is shorter than a
+run with them would be by about their 100 CPU minutes, and fewer runs shared the cores.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `step` | 33 | 30 | no operating point | 40 |
+| `events` | 28 | | | 32 |
+| `late_vdrain` | 26 | | no operating point | |
+| `full` | 15 | 14 | no operating point | 19 |
+| `detector_trap` | 10 | 9 | 9 | 12 |
+| `en_phase` | 9 | 8 | 8 | 11 |
+| `pwm_sweep` | 5 | 4 | 5 | 7 |
+| `detector_transfer`, `pa_sweep` | 1 | 1 | 1 | 1 |
+
+These add up to about 350 CPU minutes, and about 450 with the ss_cold closed-loop runs, against
+the 200 of design review row C8.
