@@ -39,7 +39,7 @@ XMCS csu cp vdd vdd sg13_lv_pmos w=270u l=4.5u ng=18 $ copy of XMCA, sources 6.9
 XMCD csu vdd vss vss sg13_lv_nmos w=0.5u l=120u $ always-on pull-down, 0.4 to 1.3 uA over the corners, holds csu low before the core runs
 XMCT csu cn vss vss sg13_lv_nmos w=4u l=40u ng=2 $ two XMCN1 units, half the XMCS current once settled
 XMCI cn csu vdd vdd sg13_lv_pmos w=0.5u l=1.3u $ injector, off once csu is near vdd; length set in simulation between a slow start at ss_cold and overshoot at tt
-XMCJ vss csu cp cp sg13_lv_pmos w=1u l=1u $ slews the 38 pF of cp while csu is low, off once csu is above cp
+XMCJ vss csu cp vdd sg13_lv_pmos w=1u l=1u $ slews the 38 pF of cp while csu is low, off once csu is above cp; well at vdd, because a well at cp stopped the operating point of the closed-loop decks at ss_cold
 
 * detector gate bias: a copy of the follower at its current density over a bleed-type resistor
 XMVB vb vp vdd vdd sg13_lv_pmos w=5u l=2u $ one 2.5 uA unit

@@ -25,7 +25,10 @@ about 63 minutes for the whole `.ci/run` on eight cores), with the detector pair
 simulated from their extracted layouts unless the row says otherwise. tt is 1.2 V, 27 C and
 `vdrain` 0.825 V. That run ended SIGNOFF FAIL, because rows that it found open were not yet on the
 pending list; they are now, each with its reason. "No operating point" means that the closed-loop
-deck stopped before its transient at ss_cold (see `doc/design_notes.md`).
+deck stopped before its transient at ss_cold (see `doc/design_notes.md`). After that run the
+operating point was mended (the well of one start-up device in `bias`), and `full` at ss_cold then
+reads 8.44 dBm, 36.2 % and a key-on of 113 ns, and `late_vdrain` 93 ns and 0.39 dB
+(`signoff sim signoff/ranpulse.toml BENCH --corner ss_cold`, not a CI run).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
 |---|---|---|---|---|---|---|---|

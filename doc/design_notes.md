@@ -790,8 +790,12 @@ revision with this reference). The same decks ran at ss_cold with the former `bi
 scratch copies with the faster latch pair). An operating point of the `full` deck alone at ss_cold
 (`op` in place of `tran`, from the CI's run folder) fails with the committed cells and with the
 former `icomp` on the new `bias`, and converges with the former `bias` and the new `icomp`, and
-with the new `bias` when `icomp` has no slew aid. The failure therefore comes from the new
-reference and its start-up meeting the rest of the IP in the solver's stepping, not from one
-device, and no device is out of its range in the converged cases. It is not mended: the reference's
-start-up and the slew aid need an operating point that the solver reaches from zero at ss_cold in
-the whole deck.
+with the new `bias` when `icomp` has no slew aid. The same op-only run also converges
+without the start-up's slew device `XMCJ`, whose well was tied to `cp`, and with its well at vdd.
+`XMCJ` now has its well at vdd. It is off once the reference runs, so only the start-up moves:
+`startup` reads 4.30, 2.74, 4.50 and 4.59 us at tt, ss_hot, ss_cold and ff_cold. `full` at ss_cold
+then reads 8.44 dBm, 36.2 % and a key-on of 113 ns (`signoff sim signoff/ranpulse.toml full
+--corner ss_cold`). The operating points of `full`, `step`, `events` and `late_vdrain` at their
+other CI corners converge as well (op-only runs), and those of `step` and `en_phase` at ss_cold
+converge in the transient's own operating point, though not in a bare `op`, so the solver's
+margin there stays small.

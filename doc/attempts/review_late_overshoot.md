@@ -9,7 +9,7 @@ output never rises more than 1 dB above the full-command level taken before the 
 | 1 | No top clamp (first cut). `vint` winds up to the 1.2 V rail while the supply is absent. | 2.2 dB high 500 ns after the supply, `vint` still at 1.07 V | `late_vdrain` at tt in the clean-clone CI of the first cut, whose bench compared with its own final level |
 | 2 | `vint_clamp` with a 70 kohm `XRshift`, which holds `vint` 0.39 V above `vrep` at tt. | 2.18 dB above the reference; within 1 dB 135 ns after the supply | `signoff sim signoff/ranpulse.toml late_vdrain --corner tt` on the PTAT line |
 | 3 | `XRshift` raised to 79 kohm and the clamp's mirrors moved to moderate inversion, to keep the clamp off in every `offset` sample. | 2.23 dB; within 1 dB after 155 ns | the same command |
-| 4 | `drain_sense`: the integrator is held in reset while `vdrain` is under about 0.4 V, so the loop keys on from below when the supply returns. | 0.43 dB at tt, met, recovery 101 ns (before the latch pair's faster clear); 0.38 dB at ss_cold, met, recovery 94 ns (with it) | `signoff sim signoff/ranpulse.toml late_vdrain --corner tt`, then `--corner ss_cold` |
+| 4 | `drain_sense`: the integrator is held in reset while `vdrain` is under about 0.4 V, so the loop keys on from below when the supply returns. | 0.43 dB at tt, met, recovery 101 ns (before the latch pair's faster clear); 0.38 dB at ss_cold, met, recovery 94 ns (with it); after the icomp reference, 0.45 dB and 100 ns at tt (clean-clone CI) and 0.39 dB and 93 ns at ss_cold | `signoff sim signoff/ranpulse.toml late_vdrain --corner tt`, then `--corner ss_cold` |
 
 ## Analysis
 
