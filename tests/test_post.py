@@ -60,13 +60,17 @@ def startup_vectors(time, bias_tau, icomp_tau):
     return vectors
 
 
-def run_startup(tmp_path, monkeypatch, capsys, time, vectors):
-    write_vectors(tmp_path / "startup.txt", time, vectors)
+def run_post(tmp_path, monkeypatch, capsys, filename, time, vectors, handler, args):
+    write_vectors(tmp_path / filename, time, vectors)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.startup(None)
+    handler(args)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(printed)
     return {name: float(value) for name, value in printed.items()}
+
+
+def run_startup(tmp_path, monkeypatch, capsys, time, vectors):
+    return run_post(tmp_path, monkeypatch, capsys, "startup.txt", time, vectors, post.startup, None)
 
 
 @pytest.mark.parametrize("bias_tau, icomp_tau", [(0.5e-6, 1e-6), (1e-6, 0.5e-6)])
@@ -237,12 +241,8 @@ def late_vectors(time, envelope, removed=450e-9, back=580e-9):
 
 
 def run_late_vdrain(tmp_path, monkeypatch, capsys, time, vectors):
-    write_vectors(tmp_path / "late_vdrain.txt", time, vectors)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.late_vdrain(type("Args", (), {"removed": 450.0})())
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    print(printed)
-    return {name: float(value) for name, value in printed.items()}
+    args = type("Args", (), {"removed": 450.0})()
+    return run_post(tmp_path, monkeypatch, capsys, "late_vdrain.txt", time, vectors, post.late_vdrain, args)
 
 
 def test_late_vdrain_against_the_level_before_removal(tmp_path, monkeypatch, capsys):
