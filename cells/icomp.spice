@@ -4,7 +4,7 @@
 
 * PMOS mirror of identical 2 um by 30 um units, long for strong inversion and matching
 XMD iref_comp gate vdd vdd sg13_lv_pmos w=192u l=30u ng=96 $ diode, 96 units take the 3.4 uA reference
-XMO icomp gate vdd vdd sg13_lv_pmos w=8u l=30u ng=4 $ four units, 0.14 uA at tt; 30 um rather than 40 um shortens the diode's time constant by about a third, so icomp settles within 4.5 us of a 1 us supply ramp, while the spread rises only from 0.40 to 0.43 %
+XMO icomp gate vdd vdd sg13_lv_pmos w=10u l=30u ng=5 $ five units, 0.18 uA at tt, which sets c near 18 mV at tt for the 6 dB step ratio; 30 um rather than 40 um shortens the diode's time constant by about a third for the 5 us start-up
 
 * slew aid for the 43 pF diode gate
 * The diode closes through XRs, which carries no current once settled. While the reference exceeds
