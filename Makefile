@@ -11,7 +11,7 @@ SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-DRAWN := integrator detector_pair
+DRAWN := integrator detector_pair icomp
 
 .PHONY: setup tables layout pictures build run test check staircase corners-long crossings clean
 

@@ -1,6 +1,7 @@
-"""Layout of the detector pair and the integrator"""
+"""Layout of the detector pair, the integrator and the compensation current"""
 
 import argparse
+import itertools
 import os
 import pathlib
 import subprocess
@@ -90,6 +91,7 @@ class Device:
         self.kind = kind
         self.params = params
         self.nets = nets
+        self.well = None
         self.cell = None
         self.x = 0.0
         self.y = 0.0
@@ -123,12 +125,23 @@ def rppd(name, top, bottom, w, l):
     return Device(name, "rppd", {"w": f"{w}u", "l": f"{l}u", "b": "0"}, {"top": top, "bottom": bottom})
 
 
+def rhigh(name, top, bottom, w, l):
+    return Device(name, "rhigh", {"w": f"{w}u", "l": f"{l}u", "b": "0"}, {"top": top, "bottom": bottom})
+
+
 def cmim(name, top, bottom, w, l):
     return Device(name, "cmim", {"w": f"{w}u", "l": f"{l}u"}, {"top": top, "bottom": bottom})
 
 
 def tie(name, net, height=2.0):
     return Device(name, "tie", {"h": height}, {"tie": net})
+
+
+def in_well(net, devices):
+    """Put devices in an NWell of their own, inside a row that has none."""
+    for device in devices:
+        device.well = net
+    return devices
 
 
 class Block:
@@ -142,6 +155,7 @@ class Block:
         self.ports = ports
         self.cell = gdstk.Cell(name)
         self.rows = []
+        self.upper_tracks = []
 
     def rect(self, layer, x1, y1, x2, y2):
         self.cell.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))), (snap(max(x1, x2)), snap(max(y1, y2))),
@@ -165,9 +179,11 @@ class Block:
         for level in range(low, high):
             self.via(level, x, y)
 
-    def add_row(self, devices, well=None):
-        """Add a row of devices, left to right; well names the net of an NWell under the whole row."""
+    def add_row(self, devices, well=None, upper_tracks=0):
+        """Add a row of devices, left to right; well names the net of an NWell under the whole row,
+        and upper_tracks reserves room for that many tracks above it, so that rows keep one pitch."""
         self.rows.append((devices, well))
+        self.upper_tracks.append(upper_tracks)
 
     def label(self, text, layer, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT_TYPE))
@@ -206,6 +222,8 @@ class Block:
         device.up.append((device.nets["top"], (high_head[0] + high_head[2]) / 2, high_head[3]))
         (x1, y1), (x2, y2) = device.cell.bounding_box()
         device.low, device.high, device.left, device.right = y1, y2, x1, x2
+
+    shape_rhigh = shape_rppd
 
     def shape_cmim(self, device):
         plate = boxes(device.cell, METAL5)[0]
@@ -285,7 +303,7 @@ class Block:
         # stack the rows upward: lower band, devices, upper band
         tracks = {}
         cursor = 0.0
-        for (devices, well), (down, up) in zip(self.rows, bands):
+        for (devices, well), (down, up), reserved in zip(self.rows, bands, self.upper_tracks):
             down_y = {net: cursor + BAND_MARGIN + index * TRACK_PITCH for index, net in enumerate(down)}
             cursor += 2 * BAND_MARGIN + max(len(down) - 1, 0) * TRACK_PITCH
             base = cursor - min(device.low for device in devices)
@@ -296,14 +314,17 @@ class Block:
                 x = device.x + device.right + DEVICE_GAP
             top = base + max(device.high for device in devices)
             up_y = {net: top + BAND_MARGIN + index * TRACK_PITCH for index, net in enumerate(up)}
-            cursor = top + 2 * BAND_MARGIN + max(len(up) - 1, 0) * TRACK_PITCH
+            cursor = top + 2 * BAND_MARGIN + max(len(up) - 1, reserved - 1, 0) * TRACK_PITCH
 
-            if well is not None:
-                left = min(d.x + d.left for d in devices) - 0.4
-                right = max(d.x + d.right for d in devices) + 0.4
-                self.rect(NWELL, left, base - 0.35, right, top + 0.05)
+            # draw one NWell under each run of devices that share a well net
+            for net, run in itertools.groupby(devices, key=lambda d: d.well or well):
+                run = list(run)
+                if net is not None:
+                    left = min(d.x + d.left for d in run) - 0.4
+                    right = max(d.x + d.right for d in run) + 0.4
+                    self.rect(NWELL, left, base - 0.35, right, top + 0.05)
             for device in devices:
-                self.draw_device(device, well)
+                self.draw_device(device, device.well or well)
                 for net, px, py in device.up:
                     self.stub(net, device.x + px, device.y + py, up_y[net], tracks)
                 for net, px, py in device.down:
@@ -504,7 +525,58 @@ def detector_pair():
     return block
 
 
-BLOCKS = {"integrator": integrator, "detector_pair": detector_pair}
+def icomp():
+    block = Block("icomp", ["iref_comp", "icomp", "vdd", "vss"])
+
+    # place the slew aid in one row, the 92 um resistor in four segments and each PMOS in a well
+    # on its own bulk; a substrate tie keeps the two wells, on different nets, apart (NW.b1)
+    segments = ["iref_comp", "rs1", "rs2", "rs3", "gate"]
+    chain = []
+    for k in range(4):
+        ends = (segments[k], segments[k + 1]) if k % 2 == 0 else (segments[k + 1], segments[k])
+        chain.append(rhigh(f"XRs_{k + 1}", ends[1], ends[0], 0.5, 23))
+    block.add_row(
+        [tie("Tslew_a", "vss", 20)] + chain + [tie("Tslew_b", "vss", 20)]
+        + in_well("gate", [tie("Tpull_a", "gate"), pmos("XMH", "vss", "iref_comp", "gate", 2, 0.5),
+                           tie("Tpull_b", "gate")])
+        + [tie("Tslew_c", "vss", 20)]
+        + in_well("iref_comp", [tie("Tclamp_a", "iref_comp", 20), pmos("XMK", "gate", "gate", "iref_comp", 20, 0.5),
+                                tie("Tclamp_b", "iref_comp", 20)]))
+
+    # place the mirror as 15 rows of 7 units with the four corners left as dummies; the output
+    # units sit at the centre and at four points symmetric about it
+    rows, columns = 15, 7
+    corners = {(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)}
+    outputs = {(7, 3), (3, 1), (3, 5), (11, 1), (11, 5)}
+    count = {"D": 0, "O": 0, "dummy": 0}
+
+    def unit(role):
+        count[role] += 1
+        if role == "D":
+            return pmos(f"XMD_{count[role]}", "iref_comp", "gate", "vdd", 2, 30)
+        if role == "O":
+            return pmos(f"XMO_{count[role]}", "icomp", "gate", "vdd", 2, 30)
+        return pmos(f"Dmirror_{count[role]}", "vdd", "vdd", "vdd", 2, 30)
+
+    # put a well tie beside every unit, which keeps each 30 um channel within 20 um of one (LU.a)
+    for row in range(rows):
+        roles = ["dummy"]
+        for column in range(columns):
+            if (row, column) in corners:
+                roles.append("dummy")
+            else:
+                roles.append("O" if (row, column) in outputs else "D")
+        roles.append("dummy")
+        devices = [tie(f"Tmirror_{row}_0", "vdd")]
+        for index, role in enumerate(roles):
+            devices += [unit(role), tie(f"Tmirror_{row}_{index + 1}", "vdd")]
+        block.add_row(devices, well="vdd", upper_tracks=3)
+    if (count["D"], count["O"]) != (96, 5):
+        raise ValueError(f"icomp: {count['D']} diode and {count['O']} output units")
+    return block
+
+
+BLOCKS = {"integrator": integrator, "detector_pair": detector_pair, "icomp": icomp}
 
 
 def picture(gds, png, folder):

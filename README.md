@@ -6,7 +6,7 @@ amplitude, and an amplitude loop (peak detector, integrator, current-starved PWM
 makes the 50 ohm output follow a command, so the nonlinear duty-to-amplitude curve of the class E
 stage drops out of the transfer. A mode pin selects a fast, critically damped loop or a slow
 loop with low overshoot. Every block is a hand-written ngspice subcircuit on the kit's devices,
-and the detector pair and the integrator are drawn, checked and extracted.
+and the detector pair, the integrator and `icomp` are drawn, checked and extracted.
 
 ```
  clk_rf ──► pwm_gen ──pwm──► driver ──gate──► pa_core ─────────────► rfout (50 ohm)
@@ -111,7 +111,7 @@ block's shortest bench at the crossings of the specification's ranges, `doc/cros
 | `detector_pair` | `cells/detector_pair.spice` | Matched weak-inversion follower pair with hold capacitors, bleed resistors, output low-passes and gate bias; drawn |
 | `cmd_in` | `cells/cmd_in.spice` | Command voltage to a current sunk from the summing node |
 | `integrator` | `cells/integrator.spice` | Two-stage Miller op-amp, 100 kohm input resistor, switched capacitor bank, reset and clamp; drawn |
-| `icomp` | `cells/icomp.spice` | Compensation current sourced into the summing node, a mirror of identical long units with a slew aid for its large diode gate |
+| `icomp` | `cells/icomp.spice` | Compensation current sourced into the summing node, a mirror of identical long units with a slew aid for its large diode gate; drawn |
 | `vint_clamp` | `cells/vint_clamp.spice` | Top clamp of `vint`: sources current into the summing node once `vint` passes a threshold just above the top of the PWM range, referenced to `vrep` by an rppd drop from a bias copy |
 | `drain_sense` | `cells/drain_sense.spice` | Drain-present flag: holds the integrator in reset while `vdrain` is under about 0.4 V, so the loop keys on from below when the drain supply returns |
 | `bias` | `cells/bias.spice` | Beta-multiplier reference with start-up, the op-amp, command, floor and clamp currents and the detector gate bias, and a second beta multiplier of its own for `icomp`, whose rsil resistor gives the offset term its temperature shape |
@@ -124,20 +124,23 @@ must agree within 0.05 dB with the 50 ns before it.
 
 ## Layout
 
-`layout/core.py` draws the detector pair and the integrator with gdstk around the kit's own
-PCells. Matched devices are split into units: the followers and the op-amp input pair sit
+`layout/core.py` draws the detector pair, the integrator and `icomp` with gdstk around the kit's
+own PCells. Matched devices are split into units: the followers and the op-amp input pair sit
 common-centroid (ABBA over BAAB) between dummies, and the first-stage mirror and cascodes, the
 hold and low-pass capacitors and the bleed, low-pass and gate resistors are interleaved ABBA.
-`make layout` draws both blocks, extracts them through `signoff extract` (Magic, capacitance only)
-and joins the extracted fingers of each device with `ranpulse/extracted.py`, which keeps every
-parasitic capacitor. `signoff/integrator.toml` and `signoff/detector_pair.toml` run DRC, LVS and
-extraction on each block and one row on its extracted netlist, and `signoff/ranpulse.toml`
-simulates the extracted netlists in every closed-loop testbench and in `offset`.
+The 101 units of the `icomp` mirror form one common-centroid array with dummies at the ends of
+its rows. `make layout` draws the three blocks, extracts them through `signoff extract` (Magic,
+capacitance only) and joins the extracted fingers of each device with `ranpulse/extracted.py`,
+which keeps every parasitic capacitor. `signoff/integrator.toml`, `signoff/detector_pair.toml`
+and `signoff/icomp.toml` run DRC, LVS and extraction on each block and one row on its extracted
+netlist, and `signoff/ranpulse.toml` simulates the extracted netlists in every testbench that
+uses them.
 
 | Block | Area | Picture |
 |---|---|---|
 | `integrator` | 146 um by 160 um | `doc/layout_integrator.png` |
 | `detector_pair` | 122 um by 154 um | `doc/layout_detector_pair.png` |
+| `icomp` | 317 um by 162 um | `doc/layout_icomp.png` |
 
 ## Offset budget
 

@@ -799,3 +799,34 @@ then reads 8.44 dBm, 36.2 % and a key-on of 113 ns (`signoff sim signoff/ranpuls
 other CI corners converge as well (op-only runs), and those of `step` and `en_phase` at ss_cold
 converge in the transient's own operating point, though not in a bare `op`, so the solver's
 margin there stays small.
+
+## Compensation current layout
+
+The `icomp` mirror is drawn as 15 rows of seven 2 um by 30 um units, with a dummy unit at each
+end of every row and at the four corner positions. The five output units sit at the centre and at
+four points symmetric about it, so the diode and the output share one centroid. A well tie is
+placed beside every unit to keep each 30 um channel within 20 um of a tie (LU.a), and every row
+reserves room for three tracks, so the rows keep one pitch. The slew aid is placed in one row below
+the array: `XRs` in four 23 um segments, then `XMH` and `XMK`, each in a well on its own bulk with
+a substrate tie between the two wells. The block is 316.5 um by 161.9 um.
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| `icomp_spread`, sigma over mean of 30 samples | 0.00367 | 0.00366 |
+| `icomp_spread`, mean output | 0.1787 uA | 0.1789 uA |
+| `startup`, `settle_us` | 4.32 us | 4.12 us |
+| `icomp_alone`, sigma over mean of 30 samples, ideal 3.4 uA reference | | 0.00179 |
+
+The first three rows come from `signoff sim signoff/ranpulse.toml icomp_spread --corner tt
+--samples 30` and `signoff sim signoff/ranpulse.toml startup --corner tt`, with `--schematic` for
+the schematic column, and the last from `signoff run signoff/icomp.toml`. The extracted block
+settles 0.2 us sooner because 1.26 pF of wiring couples the diode gate to vdd and lifts it with
+the supply ramp. With the extracted capacitors of `icomp` taken out of the run's netlist, the same
+`startup` deck read 4.30 us. The extraction puts 117 fF on `icomp`, most of it to `iref_comp`,
+against the 10 fF estimate of the schematic.
+
+**LVS refuses the wire-load estimate.** `Cwire_icomp` in the schematic is an ideal capacitor,
+which can't be drawn, so the LVS check of `signoff/icomp.toml` fails on it and that configuration
+ends SIGNOFF FAIL. The extraction itself matches the schematic in netgen. The estimate is not
+needed once the extracted netlist is simulated, and on a scratch copy without that line the
+configuration ended SIGNOFF PASS. The schematic still holds it.
