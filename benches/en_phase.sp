@@ -2,6 +2,10 @@ PWM generator enable at ten carrier phases with vint at rest
 
 .include cells/detector.spice
 
+* shunt every node to ground through 100 Gohm: at -40 C the stopped line reference's servo tail
+* and the stacked gates are held by leakage alone, and the operating point failed at ss_cold
+.option rshunt=1e11
+
 * vint sits at the replica detector's output, the integrator's reset level, where the excess
 * delay is below the latch pair's dead zone. en rises at ten phases 100 ps apart across one
 * carrier period, after the line reference has flagged ready at every corner; copy 9 also starts

@@ -2,6 +2,10 @@ Ranpulse slow-mode step from -8 to -2 dB of full command
 
 .include cells/ranpulse.spice
 
+* shunt every node to ground through 100 Gohm: at -40 C the stopped line reference's servo tail
+* and the stacked gates are held by leakage alone, and the operating point failed at ss_cold
+.option rshunt=1e11
+
 * supplies, each apart so that its power can be read, through a package-like resistance and
 * decoupling; the driver's crowbar edges stall the solver on an ideal source
 Vdd vdd_src 0 {vdd}

@@ -14,6 +14,4 @@ XRs iref_comp gate vss rhigh w=0.5u l=92u b=0 $ 300 kohm, small enough to pass t
 XMH vss iref_comp gate gate sg13_lv_pmos w=2u l=0.5u $ pull-down, sized in simulation against the gate undershoot at tt
 XMK gate gate iref_comp iref_comp sg13_lv_pmos w=20u l=0.5u $ clamp across XRs, off with no drop; wide for a low threshold
 
-Cwire_icomp icomp vss 10f $ wire-load estimate
-
 .ends icomp

@@ -138,7 +138,7 @@ uses them.
 
 | Block | Area | Picture |
 |---|---|---|
-| `integrator` | 146 um by 160 um | `doc/layout_integrator.png` |
+| `integrator` | 149 um by 165 um | `doc/layout_integrator.png` |
 | `detector_pair` | 122 um by 154 um | `doc/layout_detector_pair.png` |
 | `icomp` | 317 um by 162 um | `doc/layout_icomp.png` |
 

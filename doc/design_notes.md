@@ -825,8 +825,19 @@ the supply ramp. With the extracted capacitors of `icomp` taken out of the run's
 `startup` deck read 4.30 us. The extraction puts 117 fF on `icomp`, most of it to `iref_comp`,
 against the 10 fF estimate of the schematic.
 
-**LVS refuses the wire-load estimate.** `Cwire_icomp` in the schematic is an ideal capacitor,
-which can't be drawn, so the LVS check of `signoff/icomp.toml` fails on it and that configuration
-ends SIGNOFF FAIL. The extraction itself matches the schematic in netgen. The estimate is not
-needed once the extracted netlist is simulated, and on a scratch copy without that line the
-configuration ended SIGNOFF PASS. The schematic still holds it.
+**LVS refuses the wire-load estimate.** `Cwire_icomp` in the schematic was an ideal capacitor,
+which can't be drawn, so the LVS check of `signoff/icomp.toml` failed on it. The line is removed,
+because the extracted netlist carries the real wiring.
+
+## Operating point at ss_cold with five icomp units
+
+**The operating point of `step` at ss_cold failed again.** With five `icomp` output units, gmin
+stepping, source stepping and the transient's own operating point all ended in NaN (`signoff sim
+signoff/ranpulse.toml step --corner ss_cold`), and a bare `op` of the same deck failed with four
+units too. At -40 C some nodes are held by leakage alone while the carrier is stopped, for
+example the tail of the line reference's servo, whose two switches are off, and the inner nodes
+of stacked gates. The closed-loop decks and `en_phase` now shunt every node to ground through
+100 Gohm (`.option rshunt=1e11`). Op-only runs of `full`, `step`, `late_vdrain`, `events` and
+`en_phase` at ss_cold then converge in dynamic gmin stepping. In an op-only run of `step` at tt
+the shunt moved the summing node by 18 uV and the detector tap by 21 uV, and only nodes held by
+leakage (the servo's load and tail, inner nodes of logic gates) by more than 1 mV.
