@@ -779,8 +779,16 @@ shows what c each figure asks for:
 The step row wants c near 17 to 18 mV at tt, and the full-command level at ss_cold wants c under
 about 15.5 mV there, while the range at ss_cold needs at least 12.6 mV. A c that rises by about
 20 % from -40 C to 27 C meets all three, which is close to the PTAT shape of an rppd resistor
-alone (16.6 mV at tt and 12.7 mV at ss_cold, see above) scaled up by about 5 %. This is not built
-yet.
+alone (16.6 mV at tt and 12.7 mV at ss_cold, see above) scaled up by about 5 %.
+
+The same prediction over the four corners' tables showed that the full-command level at ss_cold
+falls only 0.04 dB a millivolt of c, so a uniform increase of c serves as well, as long as that
+level stays at 9 dBm. `icomp` now has five output units instead of four, 25 % more current with
+the same reference. `detector_transfer` then reads c at 17.88, 17.60, 15.87 and 18.14 mV, a
+predicted range of 15.57, 14.39, 17.22 and 15.09 dB and a full-command level of 10.29, 9.83, 9.01
+and 10.51 dBm at tt, ss_hot, ss_cold and ff_cold. The range at ss_hot is now under its 15 dB
+stretch. `step` at tt gives a ratio of 5.60 dB, an error of 0.40 dB, with 210 ns of settling
+(`signoff sim signoff/ranpulse.toml step --corner tt`), and `icomp_spread` 0.37 %.
 
 **The closed-loop decks lost their operating point at ss_cold.** After the icomp reference joined
 `bias`, `full`, `step` and `late_vdrain` at ss_cold stopped before the transient: dynamic and
