@@ -170,9 +170,11 @@ the row stands in ``signoff/pending``.
      - ``icomp``'s mismatch (about 4 mV at three sigma at the detector input) sat outside the
        offset bench, and the total would exceed 5 mV.
      - serious
-     - ``icomp`` of large matched units (96 and 4 units of 2 um by 30 um) and a reference
-       of large units, its own spread row, and an offset budget by contributor in the README.
-     - ``icomp_spread`` at tt, 30 seeded samples; ``startup`` reads ``icomp`` too.
+     - ``icomp`` of large matched units (96 and 5 units of 2 um by 30 um, drawn
+       common-centroid) and a reference of large units, its own spread row, and an offset budget by contributor in the README.
+     - ``icomp_spread`` at tt, 30 seeded samples, on the extracted ``icomp``; ``startup``
+       reads ``icomp`` too; ``signoff/icomp.toml`` (DRC, LVS, extraction, spread of the drawn
+       mirror alone).
    * - C6
      - Levels were taken from windows that may not have settled; at ss_cold the step
        settled inside its final window.

@@ -158,7 +158,7 @@ before it was split into matched units.
 | Integrator clamp, reset and bank switches | 0.005 |
 | Command input at zero command | 0.54 |
 | All together | 1.16 |
-| `icomp`, 0.43 % of its 14.3 mV share of the reading (`icomp_spread`) | about 0.06 |
+| `icomp`, 0.37 % of its 17.9 mV share of the reading (`icomp_spread`) | about 0.07 |
 
 With `icomp` added in quadrature the three-sigma figure moves by less than 0.01 mV.
 ngspice deals its seeded draws in netlist order, and the extracted netlists hold other instances in
