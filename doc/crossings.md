@@ -1,10 +1,12 @@
 # Crossings of the ranges
 
-Each block's shortest testbench was run once at the crossings that the specification's ranges
+Each block's shortest testbench is run once at the crossings that the specification's ranges
 allow, with `make crossings` (`long/crossings.toml`, which adds four corners to the main
-configuration). The op-amp rows were run again after the compensation capacitor went from 0.5 to
-0.66 pF (`signoff sim long/crossings.toml opamp` at the four crossings, extracted integrator); the
-first run, on the 0.5 pF layout, had missed at ff_hot_low and ss_passives_bcs.
+configuration). The figures below come from one `make crossings` run of revision 60ed763 (the
+carrier-referenced PWM line, five `icomp` output units, the detector pair, integrator and `icomp`
+from their extracted layouts). The runs took about 12 minutes on three cores. The first run, on
+the first cut's PTAT line, found the line stopping at ff_hot_low and ss_passives_bcs; that no
+longer happens.
 
 | Crossing | Process | vdd | Temperature | Resistors and capacitors | vdrain |
 |---|---|---|---|---|---|
@@ -17,23 +19,39 @@ first run, on the 0.5 pF layout, had missed at ff_hot_low and ss_passives_bcs.
 |---|---|---|---|---|
 | Op-amp phase margin, fast, deg (at least 60) | 83.3 | 73.4 | 82.5 | 77.1 |
 | Op-amp phase margin, slow, deg (at least 60) | 67.5 | 65.1 | 65.9 | 67.2 |
-| Bias start-up, us (at most 5) | 4.64 | 1.78 | 4.59 | 2.34 |
+| Bias and `icomp` start-up, us (at most 5) | 5.10 (missed) | 2.67 | 5.43 (missed) | 4.13 |
 | Stage at 48 %, dBm (at least 9.5) | 14.13 | 11.31 | 14.23 | 10.99 |
-| Duty for 9 dBm, % (at most 38) | 30.2 | 34.3 | 30.9 | 34.5 |
+| Duty for 9 dBm, % (at most 38) | 30.2 | 34.2 | 30.9 | 34.5 |
 | Drain efficiency there, % (at least 30) | 33.2 | 47.2 | 33.0 | 47.8 |
 | Peak drain voltage at 48 %, V (at most 3.6) | 3.32 | 2.74 | 3.42 | 2.56 |
 | Floor below 9 dBm, dB (at least 14) | 15.2 | 13.2 (missed) | 15.7 | 12.9 (missed) |
-| Smallest whole gate pulse, % | 11.0 | 13.3 | 9.3 | 19.3 |
-| PWM onset above the reset level, mV (at most 100) | 225 (missed) | no mid-range | 300 (missed) | no pulse |
-| PWM top of range, % | 41.7 | 17.2 | 22.2 | none |
-| Command path slope, dB/decade (at most -17) | -26.0 | -26.0 | -25.6 | -24.9 |
-| Predicted static range, dB (at least 12) | 11.0 (missed) | 12.3 | 6.4 (missed) | 14.4 |
-| Predicted full-command level, dBm (at least 9) | 8.29 (missed) | 10.98 | 8.16 (missed) | 10.94 |
+| Smallest whole gate pulse, % (at most 9) | 11.0 | 13.3 | 9.3 | 19.3 |
+| Drives reaching the gate at part height (none) | 0 | 1 (missed) | 1 (missed) | 1 (missed) |
+| PWM onset above the reset level, mV (50 to 100) | 60 | 70 | 90 | 60 |
+| PWM duty up to 50 mV above reset, % (0) | 0 | 0 | 0 | 0 |
+| PWM slope from 15 to 35 %, %/V (119 to 199) | 124.9 | 146.6 | 107.2 (missed) | 150.6 |
+| PWM top of range above 38 %, % (at least 10) | 9.09 (missed) | 10.26 | -1.48 (missed) | 10.52 |
+| PWM period less longest delay and clear, ps (at least 0) | 324 | 266 | 458 | 139 |
+| PWM duty fall, % (0), delayed edges lost (none) | 0, none | 0, none | 0, none | 0, none |
+| Command path slope, dB/decade (at most -17) | -26.5 | -30.8 | -26.1 | -26.5 |
+| Predicted static range, dB (at least 12) | 15.2 | 5.1 (missed) | 13.6 | 14.0 |
+| Predicted full-command level, dBm (at least 9) | 8.77 (missed) | 9.39 | 9.21 | 10.98 |
 
-The PWM generator stops working at two crossings: at ff_hot_low its duty tops out at 17 %, and at
-ss_passives_bcs it gives no pulse within 450 mV of the reset level, because the first cut's PTAT
-line current and its floor move with temperature and resistor corner (row C1 of the design
-review, listed as `carrier_reference` in `signoff/pending`). The tap network's ratio rides on the
-capacitor corner while its tank coil does not, so with wcs capacitors the full-command level falls
-under 9 dBm and the predicted range narrows (6.4 dB at ff_passives_wcs, where `icomp` is also at
-its highest). These are kept as findings here and are not yet rows of the main configuration.
+The PWM line now works at every crossing, with no fold-back, no lost edge and its onset inside
+50 to 100 mV. Where fast transistors meet worst-case capacitors (ff_passives_wcs), its range
+tops out at 36.5 %, under the 38 % of the row, and its slope falls to 107 %/V. The line's unit
+current is C V f of a cap_cmim capacitor, so it rises with the capacitor corner while the fast
+transistors shorten each stage's delay. The cause has not been measured further. The duty that 9 dBm asks for there is 30.9 %, so the loop still
+reaches full command, with less margin than the row asks.
+
+At ff_hot_low the command input leaves regulation. Its OTA holds the source of `XMC` 94 mV under
+`vcmd / 2` at full command and sinks 0.11 uA at zero command, because the first stage's output
+cannot fall below about 50 mV, where the wide second-stage NMOS `XMS` still conducts at 85 C on
+the fast corner (a DC sweep of `cmd_in` and `bias` at that crossing). The command current then
+runs from 0.11 to 1.85 uA on a curve, and the predicted range falls to 5.1 dB whatever c is
+(the prediction swept c from 16 to 24 mV on that run's tables). `icomp` settles in 5.1 and 5.4 us
+at the two cold crossings with vdd at 1.32 V, over the 5 us of the row, and the full-command level
+at ss_cold_high is 0.23 dB under 9 dBm. The stage floor and the part-height drive are the misses
+of the four corners (`doc/attempts/review_stage_floor.md`, `doc/attempts/review_no_runts.md`).
+These findings stand in `signoff/pending` under `crossings` and are not rows of the main
+configuration.

@@ -849,3 +849,14 @@ of stacked gates. The closed-loop decks and `en_phase` now shunt every node to g
 `en_phase` at ss_cold then converge in dynamic gmin stepping. In an op-only run of `step` at tt
 the shunt moved the summing node by 18 uV and the detector tap by 21 uV, and only nodes held by
 leakage (the servo's load and tail, inner nodes of logic gates) by more than 1 mV.
+
+## Crossings of the carrier-referenced line
+
+**The command input leaves regulation at ff_hot_low.** At fast transistors, 85 C and 1.08 V the
+OTA of `cmd_in` holds the source of `XMC` 94 mV under `vcmd / 2` at full command and sinks
+0.11 uA at zero command. The first stage's output stops near 50 mV, where the mirror device
+enters triode, and the second-stage NMOS `XMS`, eight times the mirror's width, still conducts
+there at that corner, so the output stage cannot rise far enough. The predicted range falls to
+5.1 dB (`make crossings`, `doc/crossings.md`). Not mended yet: a degenerated or narrower `XMS`
+moves the systematic offset that holds `XMC` off at zero command, and with it the command's zero
+and c.
