@@ -150,3 +150,25 @@ run with them would be by about their 100 CPU minutes, and fewer runs shared the
 
 These add up to about 350 CPU minutes, and about 450 with the ss_cold closed-loop runs, against
 the 200 of design review row C8.
+
+## Long event benches outside CI
+
+`restart` (carrier stopped for 200 ns at full command, from 350 to 550 ns, then restarted) was run
+at its two corners on revision 761a2e9 with the schematic `icomp` and without the node shunt of
+the later decks (`signoff sim signoff/ranpulse.toml restart --corner CORNER`). At both corners
+the post stops, because a level window has not settled. The figures below were read from the same
+waveforms with the functions of `ranpulse/post.py`.
+
+| Figure | ss_cold | ff_cold |
+|---|---|---|
+| Whole-high-phase pulses after the restart | 0 (widest 343 ps) | 0 (widest 396 ps) |
+| Envelope overshoot against the level before the stop | 4.6 % | 20.4 % |
+| Drain peak after the restart | 2.21 V | 2.53 V |
+| Final level against the level before the stop | -0.02 dB | +0.09 dB |
+| Level check that stops the post | 800 to 850 ns, -0.11 dB in 50 ns | 300 to 350 ns, -0.17 dB in 50 ns |
+
+At ss_cold the overshoot decays by 800 ns, 0.1 dB short of the check. At ff_cold the loop rings
+with a period of about 100 ns after key-on and after the restart, and it is still moving by
+0.1 dB 300 ns after key-on. That is the ring of `review_keyon_overshoot` and
+`review_restart_overshoot` at ff_cold. `events` at ss_hot and ss_cold, `late_vdrain` at ss_hot
+and ff_cold and `slow_step` were not run on this revision.
