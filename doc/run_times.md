@@ -172,3 +172,19 @@ with a period of about 100 ns after key-on and after the restart, and it is stil
 0.1 dB 300 ns after key-on. That is the ring of `review_keyon_overshoot` and
 `review_restart_overshoot` at ff_cold. `events` at ss_hot and ss_cold, `late_vdrain` at ss_hot
 and ff_cold and `slow_step` were not run on this revision.
+
+## Solver tolerances
+
+Two tolerances were tried on `full` at tt, on revision 12d8bdc with the node shunt, three runs
+side by side on a loaded machine (`signoff sim signoff/ranpulse.toml full --corner tt` on scratch
+copies whose deck differed only in its `.option` line). The time is ngspice's elapsed time.
+
+| Deck | Elapsed (s) | Output power | Drain efficiency | Key-on | Drain peak |
+|---|---|---|---|---|---|
+| as committed | 688 | 10.197 dBm | 43.83 % | 112.45 ns | 2.429 V |
+| `trtol=14` | 604 | 10.199 dBm | 43.83 % | 112.42 ns | 2.404 V |
+| `reltol=2e-3` | 578 | 10.200 dBm | 43.83 % | 112.42 ns | 2.405 V |
+
+Either saves 12 to 16 % with the same figures within 0.003 dB, 0.01 points and 0.03 ns, and the
+drain peak 1 % lower. That is far from the factor of two that C8 needs, so the decks keep the
+default tolerances.

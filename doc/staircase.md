@@ -7,7 +7,35 @@ within 0.05 dB over its last 50 ns (`settled_NNdb`, a level that never settles i
 hunting) and `vint`, and it prints as `linear_range_db` the depth down to which every level
 settled within 1 dB of the command.
 
-## Run of revision b849453
+## Run of revision 761a2e9
+
+Both corners were run on revision 761a2e9 (the carrier-referenced PWM line, five `icomp` output
+units, the detector pair and integrator from their extracted layouts, the schematic `icomp`),
+one corner a command: `signoff sim signoff/ranpulse.toml staircase --corner tt` and the same with
+`--corner ss_hot`, which took 70 and 58 minutes on one core each with the machine loaded. The table
+gives each level's error against the command over the last 50 ns of the level and its change
+against the 50 ns before, from the post's log.
+
+| Command | tt error | tt change in 50 ns | ss_hot error | ss_hot change in 50 ns |
+|---|---|---|---|---|
+| 0 dB | 0 (10.20 dBm) | +0.005 dB | 0 (9.97 dBm) | -0.013 dB |
+| -3 dB | +0.24 dB | +0.053 dB | +0.25 dB | -0.118 dB |
+| -6 dB | +0.43 dB | +0.024 dB | +0.46 dB | -0.131 dB |
+| -9 dB | +0.62 dB | -0.110 dB | +0.53 dB | -0.293 dB |
+| -12 dB | +0.89 dB | -0.294 dB | +0.16 dB | -0.018 dB |
+| -15 dB | -0.68 dB | bursts, +2.1 dB | -13.8 dB | bursts, -15.5 dB |
+| -18 dB | no output | | -13.5 dB | bursts, +18.1 dB |
+
+Both corners now regulate from full command down to -12 dB within 1 dB of the command, and the
+ss_hot corner, which saturated at 5.7 dBm on the PTAT line, now reaches 9.97 dBm at full command.
+Most levels are still moving by more than 0.05 dB after 300 ns, mostly downward, so the post
+prints a linear range of 0 dB. At ss_hot that is the slow loop of `fast_settling`
+(`doc/attempts/fast_settling.md`). At -15 dB both corners hunt between no pulse and bursts, which
+is the stage floor (14.6 dB at tt and 14.8 dB at ss_hot in `pa_sweep`), so the range on
+transistors ends between -12 and -15 dB. The static prediction from `detector_transfer` on the
+same revision is 15.57 dB at tt and 14.39 dB at ss_hot.
+
+## Run of revision b849453, first cut
 
 Both corners were run on revision b849453 (the PTAT PWM line of the first cut, the extracted
 detector pair and integrator), one corner a command:
