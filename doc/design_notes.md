@@ -857,6 +857,40 @@ OTA of `cmd_in` holds the source of `XMC` 94 mV under `vcmd / 2` at full command
 0.11 uA at zero command. The first stage's output stops near 50 mV, where the mirror device
 enters triode, and the second-stage NMOS `XMS`, eight times the mirror's width, still conducts
 there at that corner, so the output stage cannot rise far enough. The predicted range falls to
-5.1 dB (`make crossings`, `doc/crossings.md`). Not mended yet: a degenerated or narrower `XMS`
-moves the systematic offset that holds `XMC` off at zero command, and with it the command's zero
-and c.
+5.1 dB (`make crossings`, `doc/crossings.md`).
+
+The cause was the first-stage mirror. At 8 um by 2 um, `XML1` needed only 0.19 V of gate
+voltage at that corner, and `XMS`, eight times its width at the same current, needed a gate
+more than 140 mV lower, so `o2` had no room left. The mirror is now 4 um by 4 um (the same
+16 um2), which lifts `o1` to about 0.28 V at ff_hot_low, and `XMS` is four of those units. The larger ratio had also set most
+of the command zero at the main corners through the near-triode mirror, so `XRs1` is made 2 kohm
+longer than `XRs2` to give back that offset. In DC sweeps of `cmd_in` with the bias block, the
+source of `XMC` sits 13.3 mV under `vcmd / 2` at 50 mV of command at tt (13.9 mV before).
+
+A first cut kept eight `XMS` units with `XRs1` only 1.3 kohm longer. It met 12.3 dB at
+ff_hot_low, and before `XRs1` was lengthened at all the ss_hot prediction fell to 9.3 dB.
+Shifting the recorded command tables in the range calculation showed that the prediction falls
+off a cliff once the command zero moves 3 to 6 mV positive of where it was, so that zero must be
+kept, not only the regulation.
+
+| Corner | Range before | Range after | Full command current before | After | Prediction after | c |
+|---|---|---|---|---|---|---|
+| tt | 15.57 dB | 15.94 dB | 2.165 uA | 2.182 uA | 10.36 dBm | 17.88 mV |
+| ss_hot | 14.39 dB | 16.00 dB | 1.889 uA | 1.950 uA | 10.08 dBm | 17.60 mV |
+| ss_cold | 17.22 dB | 17.47 dB | 1.907 uA | 1.913 uA | 9.04 dBm | 15.87 mV |
+| ff_cold | 15.09 dB | 14.78 dB | 2.446 uA | 2.447 uA | 10.51 dBm | 18.14 mV |
+| ff_hot_low | 5.09 dB | 15.24 dB | 1.847 uA | 2.447 uA | 11.59 dBm | 19.26 mV |
+
+These come from `signoff sim ... detector_transfer` at each corner (`long/crossings.toml` for
+ff_hot_low). The c column does not move, because it is set by `icomp`. The offset row at tt gave
+3.84 mV three sigma over its 30 samples (3.76 mV before), and `cmd_ac` met its slope row at all
+five corners (-21.4 to -28.9 dB/decade). With the OTA loop opened at the gate of `XMI1` in an AC
+run at full command, it crosses over at 3.6 to 6.9 MHz with 55 to 61 degrees of phase margin
+over the five corners, against 69 degrees at tt before, because the smaller `XMS` has less gm.
+
+The command current at zero command is still 0.12 uA at ff_hot_low. This is leakage, not
+regulation. The OTA output rests 19 mV above ground there, 13 mV over the source of `XMC`, and
+at fast transistors and 85 C `XMC` conducts 0.39 uA at that gate voltage. The NMOS output mirror
+then gives about two and a half times its share, because `XMN` is in triode at 22 mV. A longer
+`XMC` or output mirror cut this floor by a third to a half in DC sweeps, but the mirror's lower
+gain cost full command current at ss_cold and range at ff_hot_low, so neither was kept.
