@@ -886,7 +886,7 @@ ff_hot_low). The c column does not move, because it is set by `icomp`. The offse
 3.84 mV three sigma over its 30 samples (3.76 mV before), and `cmd_ac` met its slope row at all
 five corners (-21.4 to -28.9 dB/decade). With the OTA loop opened at the gate of `XMI1` in an AC
 run at full command, it crosses over at 3.6 to 6.9 MHz with 55 to 61 degrees of phase margin
-over the five corners, against 69 degrees at tt before, because the smaller `XMS` has less gm.
+over the five corners, against 69 degrees at tt before.
 
 The command current at zero command is still 0.12 uA at ff_hot_low. This is leakage, not
 regulation. The OTA output rests 19 mV above ground there, 13 mV over the source of `XMC`, and
