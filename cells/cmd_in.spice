@@ -21,8 +21,8 @@ XML2 o2 o1 vss vss sg13_lv_nmos w=4u l=4u $ matched to XML1
 * second stage, so the first stays balanced while the output cuts XMC off at zero command
 XMS out o2 vss vss sg13_lv_nmos w=16u l=4u ng=4 $ four XML2 units at the same current, so o2 sits under o1 and XMC is held off at zero command; eight units pushed XML2 toward triode at ff 85 C
 XMSL out ibias vdd vdd sg13_lv_pmos w=5u l=1u $ one unit, 2.5 uA load, swings to 1 V
-XCc o2 cz cap_cmim w=14u l=14u $ 0.3 pF Miller, crossover near 9 MHz, under the pole near 28 MHz at src
-XRz cz out vss rppd w=1u l=77u b=0 $ 20 kohm, moves the zero into the left half plane
+XCc o2 cz cap_cmim w=15u l=15u $ 0.34 pF Miller, loop crossover 3.3 to 6.5 MHz at full command over the five corners
+XRz cz out vss rppd w=1u l=200u b=0 $ 51 kohm, well over 1/gm of XMS, so the zero sits in the left half plane and the full-command phase margin stays at 71.6 degrees or more
 
 * vcmd across the resistor, then an eighth into the summing node
 XMC d out src vss sg13_lv_nmos w=16u l=2u $ 16 uA at full command; L 2 um for low leakage

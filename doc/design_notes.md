@@ -894,3 +894,26 @@ at fast transistors and 85 C `XMC` conducts 0.39 uA at that gate voltage. The NM
 then gives about two and a half times its share, because `XMN` is in triode at 22 mV. A longer
 `XMC` or output mirror cut this floor by a third to a half in DC sweeps, but the mirror's lower
 gain cost full command current at ss_cold and range at ff_hot_low, so neither was kept.
+
+The new mirror cost the OTA loop its phase margin, so the compensation was reworked on its own.
+`XCc` is now 15 um by 15 um (0.34 pF at tt) and `XRz` is 200 um long (51 kohm at tt). The
+longer resistor moves the zero further into the left half plane, and the larger capacitor
+lowers the crossover by about a tenth. The loop was opened at the gate of `XMI1` as before, in
+an AC run of `cmd_in` with the bias block and with the summing node held at 0.3 V.
+
+| Corner | Crossover at 0.6 V | Phase margin at 0.6 V | Crossover at 50 mV | Phase margin at 50 mV |
+|---|---|---|---|---|
+| tt | 4.44 MHz | 76.4 deg | 1.37 MHz | 86.3 deg |
+| ss_hot | 3.29 MHz | 77.7 deg | 0.66 MHz | 90.9 deg |
+| ss_cold | 3.80 MHz | 79.4 deg | 1.77 MHz | 85.3 deg |
+| ff_cold | 6.49 MHz | 77.7 deg | 2.15 MHz | 86.3 deg |
+| ff_hot_low | 4.46 MHz | 71.6 deg | none | none |
+
+The gain margin at full command is 10.4 dB or more. At 50 mV the loop gain is much lower
+(23 dB at ss_hot against 47 dB at full command), so the crossover falls under 2 MHz at four
+corners. At ff_hot_low the loop does not reach unity gain at 50 mV at all, because the command
+is still under its zero there and the source of `XMC` sits at 9 mV instead of 25 mV. At 100 mV
+it crosses over at 1.54 MHz with 86.5 degrees. The change leaves every detector_transfer figure
+in the table above as it was, the offset row at tt gives 3.84 mV three sigma, and `cmd_ac`
+meets its slope row at tt, ss_hot, ss_cold and ff_cold (-23.3 to -27.6 dB/decade). The
+ff_cold range of 14.78 dB still misses the 15 dB stretch row.
