@@ -13,16 +13,16 @@ XRd2 vhalf vss vss rppd w=1u l=346u b=0 $ matched to XRd1
 * PMOS input pair, 0 to 0.3 V common mode; 40 um2 each keeps the command offset near 1 mV
 XMI1 o1 src s1 tail sg13_lv_pmos w=20u l=2u $ gm/ID near 20 at 2.5 uA
 XMI2 o2 vhalf s2 tail sg13_lv_pmos w=20u l=2u $ separate instance matched to XMI1
-XRs1 tail s1 vss rppd w=1u l=162u b=0 $ 42 kohm, 2 kohm over XRs2, which puts back the command zero that the halved XMS ratio gives up (about -13 mV at tt)
-XRs2 tail s2 vss rppd w=1u l=154u b=0 $ 40 kohm degeneration: a third of the gm for three times the slew at one crossover
-XML1 o1 o1 vss vss sg13_lv_nmos w=4u l=4u $ 16 um2, because this pair sets most of the input offset; W/L of 1 lifts o1 to about 0.28 V at ff 85 C, so o2 keeps XML2 saturated
-XML2 o2 o1 vss vss sg13_lv_nmos w=4u l=4u $ matched to XML1
+XRs1 tail s1 vss rppd w=1u l=154u b=0 $ 40 kohm degeneration: a third of the gm for three times the slew at one crossover
+XRs2 tail s2 vss rppd w=1u l=154u b=0 $ matched to XRs1
+XML1 o1 o1 vss vss sg13_lv_nmos w=8u l=2u $ 16 um2, because this pair sets most of the input offset
+XML2 o2 o1 vss vss sg13_lv_nmos w=8u l=2u $ matched to XML1
 
 * second stage, so the first stays balanced while the output cuts XMC off at zero command
-XMS out o2 vss vss sg13_lv_nmos w=16u l=4u ng=4 $ four XML2 units at the same current, so o2 sits under o1 and XMC is held off at zero command; eight units pushed XML2 toward triode at ff 85 C
+XMS out o2 vss vss sg13_lv_nmos w=64u l=2u ng=4 $ eight times XML2 at the same current, which offsets the pair so that XMC is held off at zero command; pulls XMC's gate to ground, where it leaks a few nA
 XMSL out ibias vdd vdd sg13_lv_pmos w=5u l=1u $ one unit, 2.5 uA load, swings to 1 V
-XCc o2 cz cap_cmim w=15u l=15u $ 0.34 pF Miller, loop crossover 3.3 to 6.5 MHz at full command over the five corners
-XRz cz out vss rppd w=1u l=200u b=0 $ 51 kohm, well over 1/gm of XMS, so the zero sits in the left half plane and the full-command phase margin stays at 71.6 degrees or more
+XCc o2 cz cap_cmim w=14u l=14u $ 0.3 pF Miller, crossover near 9 MHz, under the pole near 28 MHz at src
+XRz cz out vss rppd w=1u l=77u b=0 $ 20 kohm, moves the zero into the left half plane
 
 * vcmd across the resistor, then an eighth into the summing node
 XMC d out src vss sg13_lv_nmos w=16u l=2u $ 16 uA at full command; L 2 um for low leakage

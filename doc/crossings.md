@@ -33,9 +33,9 @@ longer happens.
 | PWM top of range above 38 %, % (at least 10) | 9.09 (missed) | 10.26 | -1.48 (missed) | 10.52 |
 | PWM period less longest delay and clear, ps (at least 0) | 324 | 266 | 458 | 139 |
 | PWM duty fall, % (0), delayed edges lost (none) | 0, none | 0, none | 0, none | 0, none |
-| Command path slope, dB/decade (at most -17) | -25.5 | -25.3 | -25.2 | -25.3 |
-| Predicted static range, dB (at least 12) | 14.95 | 15.24 | 12.68 | 15.24 |
-| Predicted full-command level, dBm (at least 9) | 8.77 (missed) | 11.59 | 9.18 | 11.20 |
+| Command path slope, dB/decade (at most -17) | -26.5 | -30.8 | -26.1 | -26.5 |
+| Predicted static range, dB (at least 12) | 15.2 | 5.1 (missed) | 13.6 | 14.0 |
+| Predicted full-command level, dBm (at least 9) | 8.77 (missed) | 9.39 | 9.21 | 10.98 |
 
 The PWM line now works at every crossing, with no fold-back, no lost edge and its onset inside
 50 to 100 mV. Where fast transistors meet worst-case capacitors (ff_passives_wcs), its range
@@ -44,14 +44,16 @@ current is C V f of a cap_cmim capacitor, so it rises with the capacitor corner 
 transistors shorten each stage's delay. The cause has not been measured further. The duty that 9 dBm asks for there is 30.9 %, so the loop still
 reaches full command, with less margin than the row asks.
 
-The first run found the command input out of regulation at ff_hot_low: its OTA held the
-source of `XMC` 94 mV under `vcmd / 2` at full command, the command current ran from 0.11 to
-1.85 uA on a curve, and the predicted range was 5.1 dB. The OTA's mirror and second stage were
-resized and its compensation reworked (`doc/design_notes.md`, crossings of the carrier-referenced
-line), and the command path rows above (`detector_transfer` and `cmd_ac`) come from a second run
-of those two benches at the four crossings on revision 1da29c8 (`signoff sim long/crossings.toml
-detector_transfer cmd_ac --corner ...`). The command current at zero command is still 0.12 uA at
-ff_hot_low, which is leakage of `XMC` at that corner. `icomp` settles in 5.1 and 5.4 us
+At ff_hot_low the command input leaves regulation. Its OTA holds the source of `XMC` 94 mV
+under `vcmd / 2` at full command and sinks 0.11 uA at zero command, because the first stage's
+output cannot fall below about 50 mV, where the wide second-stage NMOS `XMS` still conducts at
+85 C on the fast corner (a DC sweep of `cmd_in` and `bias` at that crossing). The command current
+then runs from 0.11 to 1.85 uA on a curve, and the predicted range falls to 5.1 dB whatever c is
+(the prediction swept c from 16 to 24 mV on that run's tables). A resized mirror and second stage
+with reworked compensation gave 15.24 dB there (`signoff sim long/crossings.toml
+detector_transfer cmd_ac` at the four crossings, revision 1da29c8), but it moved the command's
+zero and cost the step row at tt, so it was taken back (`doc/design_notes.md`, crossings of the
+carrier-referenced line). `icomp` settles in 5.1 and 5.4 us
 at the two cold crossings with vdd at 1.32 V, over the 5 us of the row, and the full-command level
 at ss_cold_high is 0.23 dB under 9 dBm. The stage floor and the part-height drive are the misses
 of the four corners (`doc/attempts/review_stage_floor.md`, `doc/attempts/review_no_runts.md`).

@@ -859,11 +859,12 @@ enters triode, and the second-stage NMOS `XMS`, eight times the mirror's width, 
 there at that corner, so the output stage cannot rise far enough. The predicted range falls to
 5.1 dB (`make crossings`, `doc/crossings.md`).
 
-The cause was the first-stage mirror. At 8 um by 2 um, `XML1` needed only 0.19 V of gate
+The cause is the first-stage mirror. At 8 um by 2 um, `XML1` needed only 0.19 V of gate
 voltage at that corner, and `XMS`, eight times its width at the same current, needed a gate
-more than 140 mV lower, so `o2` had no room left. The mirror is now 4 um by 4 um (the same
-16 um2), which lifts `o1` to about 0.28 V at ff_hot_low, and `XMS` is four of those units. The larger ratio had also set most
-of the command zero at the main corners through the near-triode mirror, so `XRs1` is made 2 kohm
+more than 140 mV lower, so `o2` had no room left. A fix was tried and taken back (see the end
+of this section). It made the mirror 4 um by 4 um (the same 16 um2), which lifts `o1` to about
+0.28 V at ff_hot_low, and `XMS` four of those units. The larger ratio had also set most of the
+command zero at the main corners through the near-triode mirror, so `XRs1` was made 2 kohm
 longer than `XRs2` to give back that offset. In DC sweeps of `cmd_in` with the bias block, the
 source of `XMC` sits 13.3 mV under `vcmd / 2` at 50 mV of command at tt (13.9 mV before).
 
@@ -888,15 +889,15 @@ five corners (-21.4 to -28.9 dB/decade). With the OTA loop opened at the gate of
 run at full command, it crosses over at 3.6 to 6.9 MHz with 55 to 61 degrees of phase margin
 over the five corners, against 69 degrees at tt before.
 
-The command current at zero command is still 0.12 uA at ff_hot_low. This is leakage, not
-regulation. The OTA output rests 19 mV above ground there, 13 mV over the source of `XMC`, and
+With the fix the command current at zero command was still 0.12 uA at ff_hot_low. This is
+leakage, not regulation. The OTA output rests 19 mV above ground there, 13 mV over the source of `XMC`, and
 at fast transistors and 85 C `XMC` conducts 0.39 uA at that gate voltage. The NMOS output mirror
 then gives about two and a half times its share, because `XMN` is in triode at 22 mV. A longer
 `XMC` or output mirror cut this floor by a third to a half in DC sweeps, but the mirror's lower
 gain cost full command current at ss_cold and range at ff_hot_low, so neither was kept.
 
 The new mirror cost the OTA loop its phase margin, so the compensation was reworked on its own.
-`XCc` is now 15 um by 15 um (0.34 pF at tt) and `XRz` is 200 um long (51 kohm at tt). The
+`XCc` became 15 um by 15 um (0.34 pF at tt) and `XRz` 200 um long (51 kohm at tt). The
 longer resistor moves the zero further into the left half plane, and the larger capacitor
 lowers the crossover by about a tenth. The loop was opened at the gate of `XMI1` as before, in
 an AC run of `cmd_in` with the bias block and with the summing node held at 0.3 V.
@@ -913,7 +914,16 @@ The gain margin at full command is 10.4 dB or more. At 50 mV the loop gain is mu
 (23 dB at ss_hot against 47 dB at full command), so the crossover falls under 2 MHz at four
 corners. At ff_hot_low the loop does not reach unity gain at 50 mV at all, because the command
 is still under its zero there and the source of `XMC` sits at 9 mV instead of 25 mV. At 100 mV
-it crosses over at 1.54 MHz with 86.5 degrees. The change leaves every detector_transfer figure
-in the table above as it was, the offset row at tt gives 3.84 mV three sigma, and `cmd_ac`
-meets its slope row at tt, ss_hot, ss_cold and ff_cold (-23.3 to -27.6 dB/decade). The
-ff_cold range of 14.78 dB still misses the 15 dB stretch row.
+it crosses over at 1.54 MHz with 86.5 degrees. The compensation left every detector_transfer
+figure in the table above as it was, the offset row at tt gave 3.84 mV three sigma, and `cmd_ac`
+met its slope row at tt, ss_hot, ss_cold and ff_cold (-23.3 to -27.6 dB/decade). The
+ff_cold range of 14.78 dB missed the 15 dB stretch row.
+
+**The mended command input cost the step row at tt, so it was taken back.** With the fix and
+its compensation, `step` at tt left the -8 dB level 0.16 dB higher than before and still falling
+0.10 dB in the 50 ns before the step, so the post gave no value, and the ratio read from the same
+waveform is 5.49 dB, an error of 0.51 dB against 0.5 (`signoff sim signoff/ranpulse.toml step
+--corner tt`). The command zero moved with the unequal source resistors, and the OTA settles more
+slowly at small commands. `cmd_in` is back as it was, and the crossing stays open. A fix must keep
+the command current at -8 and -2 dB where it is at tt, not only the full-command current and the
+predicted range.
