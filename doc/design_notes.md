@@ -927,3 +927,53 @@ waveform is 5.49 dB, an error of 0.51 dB against 0.5 (`signoff sim signoff/ranpu
 slowly at small commands. `cmd_in` is back as it was, and the crossing stays open. A fix must keep
 the command current at -8 and -2 dB where it is at tt, not only the full-command current and the
 predicted range.
+
+## PWM steal path and the cold-corner slope
+
+The changes below were made and measured on a copy of `pwm_gen` and are not in the design yet,
+because the closed-loop benches (`full`, `step`, `events`) have not been run on them and the onset
+at ss_hot misses by one step.
+
+**The steal mirror's gain followed the corner.** The NMOS mirror that copied the pair's `vint`
+side onto the line had its diode at 0.25 to 0.37 V and its output at 0.4 to 0.9 V. With 1 um
+fingers this gave a gain of 1.30 (ss_cold) to 1.76 (ff_cold) at 2 uA instead of 9/8, and more
+as the steal side turned off (DC deck of the mirror alone). It also lagged the 4 ns staircase
+near cut-off. The slope was 211.3 and 219.4 %/V at ss_cold and ff_cold. In the copy the mirror
+is removed. `XMP1` drains into the line diode, and `XMP2` into a copy of that diode, so that both see the
+same drain voltage. The tails are 1.5 units each, which puts the line near 2.5 units at `vrep`
+as before, `XRD` is 19.4 kohm, and `XMF2` adds about 0.02 unit to the floor. Without that trim the
+longest excess delay at ss_cold was 527 ps and the duty fell by 14.7 % at the top of the
+staircase (scratch copy of the `pwm_sweep` deck).
+
+**The line is still slower per unit at -40 C.** With ideal bias currents the current-dependent
+part of the twelve-stage line's delay is 4.17, 3.55, 4.26 and 5.27 ns uA at tt, ss_hot, ss_cold
+and ff_cold, while the reference gives 5.10, 4.44, 4.46 and 5.40 uA per unit (scratch decks of
+the line and of `pwm_ref` alone). The delay per unit is therefore 1.19 times its tt value at both
+cold corners, which is why they still read the steepest slopes. The cause inside the stage was
+not found.
+
+| Corner | Slope (%/V) | Onset (mV) | Duty at reset (%) | Top margin (%) | Longest delay (ps) | Headroom (ps) |
+|---|---|---|---|---|---|---|
+| tt | 143.2 | 90 | 0 | 10.85 | 428 | 280 |
+| ss_hot | 142.9 | 100, 110 (missed) | 0 | 10.80 | 409 | 134 |
+| ss_cold | 165.6 | 100 | 0 | 18.55 | 507 | 41 |
+| ff_cold | 190.9 | 70 | 0 | 16.62 | 526 | 277 |
+
+The table is from `signoff sim signoff/ranpulse.toml pwm_sweep --corner CORNER` on the copy,
+with the arm change below. No duty falls and no edge is lost at any corner. The onset at
+ss_hot and ss_cold sits at the 100 mV step. At ss_hot the 52 % carrier reads 0.31 % duty there,
+under the 0.5 % that counts as a first pulse, so its onset is 110 mV and the row is missed. Before
+the arm change below it read 2.65 % and 100 mV. A larger direct trim moved the onsets down but gave
+pulses at the reset level at ff_cold and a fall of duty at ss_cold.
+
+**`en_phase` passed one pulse at ss_cold.** With the steal mirror gone the excess delay at rest at
+ss_cold is -46 ps instead of +20 ps. The arm flip-flop, clocked by the direct copy's falling edge,
+released the clear only 110 ps before the delayed edge, so the delayed latch's node y was still
+precharging and that latch set 257 ps after its edge. The direct latch's first pulse then passed
+whole, and every copy read about 0.9 % duty (`signoff sim signoff/ranpulse.toml en_phase --corner
+ss_cold`). In the copy the arm flip-flop is clocked by the carrier's falling edge. Clocked from the carrier
+buffer's first stage, it released the clear 636 ps before the next delayed edge at rest (scratch
+copy of the deck with one generator, ss_cold). The copy takes that edge through an
+inverter of its own on the buffered carrier instead, so that the first stage's load is unchanged.
+The copy has 277 MOS devices, as before, and `en_phase` reads 0 % on it at ss_cold and ff_cold. It was
+not run at tt and ss_hot.
