@@ -203,3 +203,9 @@ copies whose deck differed only in its `.option` line). The time is ngspice's el
 Either saves 12 to 16 % with the same figures within 0.003 dB, 0.01 points and 0.03 ns, and the
 drain peak 1 % lower. That is far from the factor of two that C8 needs, so the decks keep the
 default tolerances.
+
+`slow_step` at tt (slow mode: full command, -8 dB from 700 ns, -2 dB from 1500 ns, 2.3 us) was
+run on the same revision and took 44 minutes. Its post stops, because the -8 dB level still falls
+0.075 dB in the 50 ns before the step: the slow loop approaches its level with a time constant of
+about 200 ns. Read from the same waveform, the envelope overshoots its final level by 0.34 % after
+the step, and the ratio of the two levels is 5.19 dB with the -8 dB level not yet settled.
