@@ -528,13 +528,13 @@ def detector_pair():
 def icomp():
     block = Block("icomp", ["iref_comp", "icomp", "vdd", "vss"])
 
-    # place the slew aid in one row, the 92 um resistor in four segments and each PMOS in a well
+    # place the slew aid in one row, the 61 um resistor in four segments and each PMOS in a well
     # on its own bulk; a substrate tie keeps the two wells, on different nets, apart (NW.b1)
     segments = ["iref_comp", "rs1", "rs2", "rs3", "gate"]
     chain = []
     for k in range(4):
         ends = (segments[k], segments[k + 1]) if k % 2 == 0 else (segments[k + 1], segments[k])
-        chain.append(rhigh(f"XRs_{k + 1}", ends[1], ends[0], 0.5, 23))
+        chain.append(rhigh(f"XRs_{k + 1}", ends[1], ends[0], 0.5, 15.3))
     block.add_row(
         [tie("Tslew_a", "vss", 20)] + chain + [tie("Tslew_b", "vss", 20)]
         + in_well("gate", [tie("Tpull_a", "gate"), pmos("XMH", "vss", "iref_comp", "gate", 2, 0.5),

@@ -977,3 +977,18 @@ copy of the deck with one generator, ss_cold). The copy takes that edge through 
 inverter of its own on the buffered carrier instead, so that the first stage's load is unchanged.
 The copy has 277 MOS devices, as before, and `en_phase` reads 0 % on it at ss_cold and ff_cold. It was
 not run at tt and ss_hot.
+
+## Compensation current start-up on the drawn block
+
+**The drawn `icomp` settled in 5.24 us at ss_cold.** The clean-clone CI run of revision 6f01837
+read `startup` at 4.12, 4.38, 5.24 and 3.95 us (`icomp`, the slowest current at all but ff_cold)
+at tt, ss_hot, ss_cold and ff_cold, against 4.51 us at ss_cold on the schematic of the same
+revision (`signoff sim signoff/ranpulse.toml startup --corner ss_cold`, with and without
+`--schematic`). The extraction adds 1.3 pF from the diode gate to vdd and 0.65 pF on
+`iref_comp`, whose node charges through the 300 kohm slew-aid resistor `XRs`. A 400 kohm `XRs`
+gave 5.94 us and a pull-down `XMH` twice as wide 5.28 us at ss_cold on the extracted block.
+`XRs` is now 200 kohm, which carries no current once settled, so every static figure stays as it
+was. `startup` then reads 3.33, 4.22, 4.05 and 4.59 us (the op-amp bias at ff_cold), and 4.64 and
+4.59 us at the crossings ss_cold_high and ff_passives_wcs, where `icomp` had taken 5.10 and
+5.43 us (`signoff sim signoff/ranpulse.toml startup --corner CORNER`, and `long/crossings.toml`
+for the crossings). `icomp_spread` reads 0.37 % as before.
