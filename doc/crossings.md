@@ -19,7 +19,7 @@ longer happens.
 |---|---|---|---|---|
 | Op-amp phase margin, fast, deg (at least 60) | 83.3 | 73.4 | 82.5 | 77.1 |
 | Op-amp phase margin, slow, deg (at least 60) | 67.5 | 65.1 | 65.9 | 67.2 |
-| Bias and `icomp` start-up, us (at most 5) | 5.10 (missed) | 2.67 | 5.43 (missed) | 4.13 |
+| Bias and `icomp` start-up, us (at most 5) | 4.64 | 2.67 | 4.59 | 4.13 |
 | Stage at 48 %, dBm (at least 9.5) | 14.13 | 11.31 | 14.23 | 10.99 |
 | Duty for 9 dBm, % (at most 38) | 30.2 | 34.2 | 30.9 | 34.5 |
 | Drain efficiency there, % (at least 30) | 33.2 | 47.2 | 33.0 | 47.8 |
@@ -53,8 +53,10 @@ then runs from 0.11 to 1.85 uA on a curve, and the predicted range falls to 5.1 
 with reworked compensation gave 15.24 dB there (`signoff sim long/crossings.toml
 detector_transfer cmd_ac` at the four crossings, revision 1da29c8), but it moved the command's
 zero and cost the step row at tt, so it was taken back (`doc/design_notes.md`, crossings of the
-carrier-referenced line). `icomp` settles in 5.1 and 5.4 us
-at the two cold crossings with vdd at 1.32 V, over the 5 us of the row, and the full-command level
+carrier-referenced line). `icomp` settled in 5.1 and 5.4 us
+at the two cold crossings with vdd at 1.32 V on that revision. With the 200 kohm slew-aid resistor
+of revision 030074d the start-up row reads 4.64 and 4.59 us there, the op-amp bias now being the
+slowest (`signoff sim long/crossings.toml startup`), which the table gives. The full-command level
 at ss_cold_high is 0.23 dB under 9 dBm. The stage floor and the part-height drive are the misses
 of the four corners (`doc/attempts/review_stage_floor.md`, `doc/attempts/review_no_runts.md`).
 These findings stand in `signoff/pending` under `crossings` and are not rows of the main
