@@ -209,3 +209,28 @@ run on the same revision and took 44 minutes. Its post stops, because the -8 dB 
 0.075 dB in the 50 ns before the step: the slow loop approaches its level with a time constant of
 about 200 ns. Read from the same waveform, the envelope overshoots its final level by 0.34 % after
 the step, and the ratio of the two levels is 5.19 dB with the -8 dB level not yet settled.
+
+## Clean-clone CI of revision 6f01837
+
+The whole `.ci/run` took about 40 minutes on eight cores, and the specification check of
+`signoff/ranpulse.toml` 2279 s. For the first few minutes up to three other simulations shared
+the machine, and none after. Minutes are taken from each run's deck to its last file, from the
+CI's run folders, and add up to about 238, close to the CPU minutes because no more runs than
+cores were going for most of the check. Every closed-loop deck found its operating point at
+every corner of the run.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `step` | 18.1 | 14.7 | 15.2 | 20.6 |
+| `events` | 17.5 | | | 18.8 |
+| `late_vdrain` | 15.4 | | 13.8 | |
+| `full` | 8.2 | 6.9 | 7.1 | 10.0 |
+| `detector_trap` | 7.4 | 6.5 | 7.2 | 8.7 |
+| `en_phase` | 4.9 | 4.5 | 4.5 | 5.9 |
+| `pwm_sweep` | 3.1 | 2.7 | 2.5 | 3.8 |
+| `pa_sweep`, `detector_transfer`, `detector_pole` | 2.2 | 1.9 | 2.0 | 2.3 |
+| `offset`, `icomp_spread`, `startup`, `opamp`, `cmd_ac` | 0.9 | 0.1 | 0.1 | 0.1 |
+
+The same benches took about twice as long per run in the CI of revision 1d97a3a, where more
+simulations than cores shared the machine. This run misses C8's 30 minutes and 200 CPU minutes by
+about a third and a fifth. Its longest path is `step` at ff_cold, 21 minutes.
