@@ -20,35 +20,34 @@ and the detector pair, the integrator and `icomp` are drawn, checked and extract
 
 ## Results
 
-Figures from the clean-clone CI run of revision 1d97a3a (`signoff run signoff/ranpulse.toml`,
-about 63 minutes for the whole `.ci/run` on eight cores), with the detector pair and integrator
-simulated from their extracted layouts unless the row says otherwise. tt is 1.2 V, 27 C and
-`vdrain` 0.825 V. That run ended SIGNOFF FAIL, because rows that it found open were not yet on the
-pending list; they are now, each with its reason. "No operating point" means that the closed-loop
-deck stopped before its transient at ss_cold (see `doc/design_notes.md`). After that run the
-operating point was mended (the well of one start-up device in `bias`), and `full` at ss_cold then
-reads 8.44 dBm, 36.2 % and a key-on of 113 ns, and `late_vdrain` 93 ns and 0.39 dB
-(`signoff sim signoff/ranpulse.toml BENCH --corner ss_cold`, not a CI run).
+Figures from the clean-clone CI run of revision 6f01837 (`signoff run signoff/ranpulse.toml`,
+about 40 minutes for the whole `.ci/run` on eight cores), with the detector pair, the integrator
+and `icomp` simulated from their extracted layouts unless the row says otherwise. tt is 1.2 V,
+27 C and `vdrain` 0.825 V. That run ended SIGNOFF FAIL on one row that was not on the pending
+list: `icomp` on its extracted layout settled in 5.24 us at ss_cold. The slew-aid resistor of
+`icomp` was then lowered, which leaves every static figure as it was, and the start-up row below
+comes from `signoff sim signoff/ranpulse.toml startup --corner CORNER` on revision 030074d, not
+from a CI run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
 |---|---|---|---|---|---|---|---|
-| Output power at full command | at least 8 dBm | 10.33 dBm | 10.10 dBm | no operating point | 10.44 dBm | extracted | `full` |
-| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 44.3 % | 41.3 % | no operating point | 46.3 % | extracted | `full` |
-| Driver power, stated apart | | 38.7 mW | 28.2 mW | | 51.1 mW | extracted | `full` |
-| Overall efficiency, driver included | | 17.1 % | 19.3 % | | 14.8 % | extracted | `full` |
-| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.30 mW | 1.02 mW | | 1.68 mW | extracted | `full` |
-| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | no operating point | 126 ns | extracted | `full` |
-| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 210 ns | -8 dB level still moving | no operating point | 200 ns | extracted | `step` |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.555 dB (missed) | | | 0.337 dB | extracted | `step` |
+| Output power at full command | at least 8 dBm | 10.20 dBm | 9.97 dBm | 8.30 dBm | 10.30 dBm | extracted | `full` |
+| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.8 % | 40.9 % | 35.8 % | 45.8 % | extracted | `full` |
+| Driver power, stated apart | | 38.8 mW | 28.2 mW | 28.1 mW | 51.1 mW | extracted | `full` |
+| Overall efficiency, driver included | | 16.7 % | 18.9 % | 14.4 % | 14.4 % | extracted | `full` |
+| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.30 mW | 1.02 mW | 0.95 mW | 1.68 mW | extracted | `full` |
+| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | 113 ns | 127 ns | extracted | `full` |
+| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 238 ns | 205 ns | extracted | `step` |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.41 dB | no value (missed) | 0.26 dB | 0.14 dB | extracted | `step` |
 | Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 3.76 mV | | | | extracted | `offset` |
 | Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1, 72.6 | 85.3, 75.6 | 84.2, 77.6 | 80.3, 67.8 | extracted | `opamp` |
-| Bias and icomp start-up after a 1 us ramp | at most 5 us | 4.21 us | 3.09 us | 4.39 us | 4.59 us | schematic | `startup` |
-| Predicted static linear range | at least 12 dB (stretch 15) | 17.19 dB | 15.83 dB | 19.13 dB | 16.88 dB | schematic tap network, extracted pair | `detector_transfer` |
-| Predicted full-command level | at least 9 dBm | 10.42 dBm | 9.96 dBm | 9.13 dBm | 10.64 dBm | schematic tap network, extracted pair | `detector_transfer` |
-| icomp spread, sigma over mean of 30 samples | at most 0.5 % | 0.43 % | | | | schematic | `icomp_spread` |
+| Bias and icomp start-up after a 1 us ramp | at most 5 us | 3.33 us | 4.22 us | 4.05 us | 4.59 us | extracted | `startup` |
+| Predicted static linear range | at least 12 dB (stretch 15) | 15.57 dB | 14.39 dB | 17.22 dB | 15.09 dB | schematic tap network, extracted pair | `detector_transfer` |
+| Predicted full-command level | at least 9 dBm | 10.29 dBm | 9.83 dBm | 9.01 dBm | 10.51 dBm | schematic tap network, extracted pair | `detector_transfer` |
+| icomp spread, sigma over mean of 30 samples | at most 0.5 % | 0.37 % | | | | extracted | `icomp_spread` |
 | Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
-| Key-on and restart overshoot | at most 10 % | 6.1 %, 6.2 % | | | 18.4 %, 18.0 % (missed) | extracted | `events` |
-| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 100 ns, 0.45 dB | | no operating point | | extracted | `late_vdrain` |
+| Key-on and restart overshoot | at most 10 % | 6.4 %, 6.6 % | | | 18.9 %, 18.6 % (missed) | extracted | `events` |
+| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 101 ns, 0.48 dB | | 94 ns, 0.40 dB | | extracted | `late_vdrain` |
 
 The PWM line runs on a unit current referenced to the carrier period (`pwm_ref`). Its duty curve
 from the same run (`pwm_sweep`, schematic):
@@ -64,7 +63,10 @@ from the same run (`pwm_sweep`, schematic):
 | Largest fall of duty as `vint` rises | 0 % | 0 % | 0 % | 0.1 % (missed) | 0 % |
 
 `en_phase` gives 0 % at every corner. The latch pair no longer locks at zero at ss_cold, and the
-cold corners' steeper curve is what still rings the loop at ff_cold on key-on (`doc/design_notes.md`).
+cold corners' steeper curve is what still rings the loop at ff_cold on key-on (`doc/design_notes.md`). A copy of
+`pwm_gen` without its steal mirror meets the slope row at every corner in `pwm_sweep`, but it is
+not in the design yet, because its closed-loop runs have not been made and its onset at ss_hot
+misses by one step (`doc/attempts/review_slope.md`).
 
 ## Getting started
 
@@ -76,7 +78,7 @@ the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | Sets up the Python environment, draws and extracts the core, and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
-| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It took about 63 minutes on eight cores in the last clean-clone run (`doc/run_times.md`). |
+| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It took about 40 minutes on eight cores in the last clean-clone run (`doc/run_times.md`). |
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 `make staircase` (closed-loop command staircase, `doc/staircase.md`), `make corners-long` (the long
