@@ -21,7 +21,7 @@ XML2 o2 o1 vss vss sg13_lv_nmos w=8u l=2u $ matched to XML1
 * second stage, so the first stays balanced while the output cuts XMC off at zero command
 XMS out o2 vss vss sg13_lv_nmos w=64u l=2u ng=4 $ eight times XML2 at the same current, which offsets the pair so that XMC is held off at zero command; pulls XMC's gate to ground, where it leaks a few nA
 XMSL out ibias vdd vdd sg13_lv_pmos w=5u l=1u $ one unit, 2.5 uA load, swings to 1 V
-XCc o2 cz cap_cmim w=14u l=14u $ 0.3 pF Miller, crossover near 9 MHz, under the pole near 28 MHz at src
+XCc o2 cz cap_cmim w=14u l=14u $ 0.3 pF Miller, crossover near 4.6 MHz at tt and full command with about 69 degrees of margin
 XRz cz out vss rppd w=1u l=77u b=0 $ 20 kohm, moves the zero into the left half plane
 
 * vcmd across the resistor, then an eighth into the summing node
