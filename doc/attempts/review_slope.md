@@ -43,9 +43,31 @@ each corner's model header. Their slope is that of the 48 % carrier alone, which
 | 3 | Attempt 2 with the direct trim `XMD2` 3 um wide and the floor trim 1 um by 5 um, to move the onsets down from 100 mV | 140.4 / 141.8 / 161.9 / 185.6 (48 % carrier). The onset at ff_cold fell to 50 mV with 5 % duty at the reset level, and the duty fell by 2.2 % at the top at ss_cold | Scratch deck, `ngspice -b run.sp` |
 | 4 | Attempt 2 with the arm flip-flop clocked by the carrier's falling edge, because attempt 2 let one pulse through at enable in `en_phase` at ss_cold (0.98 %) | Row: 143.2 / 142.9 / 165.6 / 190.9 | `signoff sim signoff/ranpulse.toml pwm_sweep --corner CORNER` for each corner |
 
-Attempt 4 is not in the design yet, because its closed-loop benches (`full`, `step`, `events`)
-have not been run and its onset at ss_hot misses by one step. Attempt 3 was not kept. With attempt 4 every other
+Attempt 4 is not in the design yet. Its onset at ss_hot misses by one step, and its closed-loop
+runs (below) slow the fast step at tt. Attempt 3 was not kept. With attempt 4 every other
 `pwm_sweep` row is met at every corner except the onset at ss_hot. There the 52 % carrier reads
 0.31 % duty at 100 mV, under the 0.5 % that counts as a first pulse, so its onset is 110 mV
 against the 100 mV limit (2.65 % and 100 mV with attempt 2). `en_phase` reads 0 % at ss_cold and
 ff_cold (`signoff sim signoff/ranpulse.toml en_phase --corner CORNER`).
+
+## Closed loop with attempt 4
+
+Attempt 4 was put into a scratch copy of revision ba7a4ee and run through the closed-loop benches
+(`signoff sim signoff/ranpulse.toml BENCH --corner CORNER`, one corner a run).
+
+| Figure (limit) | Design as it stands (CI of revision 6f01837) | Attempt 4 |
+|---|---|---|
+| Key-on and restart overshoot at ff_cold (at most 10 %) | 18.9 %, 18.6 % | 6.2 %, 6.1 % |
+| Fast step at ff_cold: ratio error, settling | 0.14 dB, 205 ns | 0.21 dB, 155 ns |
+| Fast step at tt: ratio error, settling | 0.41 dB, 214 ns | no value, the -8 dB level still falls 0.23 dB in 50 ns |
+| Fast step at ss_cold | 0.26 dB, 238 ns | no value, -0.26 dB in 50 ns |
+| Fast step at ss_hot | no value, -0.52 dB in 50 ns | no value, -0.62 dB in 50 ns |
+| Key-on at full command, tt and ff_cold (at most 250 ns) | 112 ns, 127 ns | 148 ns, 97 ns |
+| Output power at full command, tt and ff_cold | 10.20 dBm, 10.30 dBm | 10.20 dBm, 10.31 dBm |
+
+The flatter curve removes the ring at ff_cold, but the loop at the lower levels is now slower at
+tt and at the slow corners, because the mirror's gain, which grew as the steal side turned off,
+had also raised the slope near the bottom of the range where the -8 dB level sits. The attempt
+asks for more loop gain as a whole, for example a smaller fast bank, now that the ring at ff_cold
+leaves room for it.
+
