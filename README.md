@@ -64,9 +64,10 @@ from the same run (`pwm_sweep`, schematic):
 
 `en_phase` gives 0 % at every corner. The latch pair no longer locks at zero at ss_cold, and the
 cold corners' steeper curve is what still rings the loop at ff_cold on key-on (`doc/design_notes.md`). A copy of
-`pwm_gen` without its steal mirror meets the slope row at every corner in `pwm_sweep`, but it is
-not in the design yet, because its closed-loop runs have not been made and its onset at ss_hot
-misses by one step (`doc/attempts/review_slope.md`).
+`pwm_gen` without its steal mirror meets the slope row at every corner in `pwm_sweep` and removes
+the ring at ff_cold, but it is not in the design yet, because it leaves the fast step's -8 dB
+level unsettled at tt and the slow corners and misses the onset at ss_hot by one step
+(`doc/attempts/review_slope.md`).
 
 ## Getting started
 
