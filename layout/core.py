@@ -133,6 +133,16 @@ def cmim(name, top, bottom, w, l):
     return Device(name, "cmim", {"w": f"{w}u", "l": f"{l}u"}, {"top": top, "bottom": bottom})
 
 
+def segmented(make, name, first, last, inner, count, w, l):
+    """A resistor in count equal segments in a row, each turned so that neighbours share an end."""
+    nets = [first] + [f"{inner}{k}" for k in range(1, count)] + [last]
+    chain = []
+    for k in range(count):
+        low, high = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+        chain.append(make(f"{name}_{k + 1}", high, low, w, l))
+    return chain
+
+
 def tie(name, net, height=2.0):
     return Device(name, "tie", {"h": height}, {"tie": net})
 
@@ -453,12 +463,7 @@ def integrator():
     ], well="ctail")
 
     # resistors: the input resistor in eight segments, the matched load pair, the zero
-    segments = ["vdet"] + [f"rin{k}" for k in range(1, 8)] + ["sum"]
-    chain = []
-    for k in range(8):
-        ends = (segments[k], segments[k + 1]) if k % 2 == 0 else (segments[k + 1], segments[k])
-        chain.append(rppd(f"XRin_{k + 1}", ends[1], ends[0], 0.5, 24.575))
-    block.add_row(chain + [
+    block.add_row(segmented(rppd, "XRin", "vdet", "sum", "rin", 8, 0.5, 24.575) + [
         rppd("XRmatch", "pdrain", "stage1", 0.5, 19.2),
         rppd("XRcasc", "mirror", "diode", 0.5, 19.2),
         rppd("XRz", "stage1", "zero", 1, 30),
@@ -530,11 +535,7 @@ def icomp():
 
     # place the slew aid in one row, the 61 um resistor in four segments and each PMOS in a well
     # on its own bulk; a substrate tie keeps the two wells, on different nets, apart (NW.b1)
-    segments = ["iref_comp", "rs1", "rs2", "rs3", "gate"]
-    chain = []
-    for k in range(4):
-        ends = (segments[k], segments[k + 1]) if k % 2 == 0 else (segments[k + 1], segments[k])
-        chain.append(rhigh(f"XRs_{k + 1}", ends[1], ends[0], 0.5, 15.3))
+    chain = segmented(rhigh, "XRs", "iref_comp", "gate", "rs", 4, 0.5, 15.3)
     block.add_row(
         [tie("Tslew_a", "vss", 20)] + chain + [tie("Tslew_b", "vss", 20)]
         + in_well("gate", [tie("Tpull_a", "gate"), pmos("XMH", "vss", "iref_comp", "gate", 2, 0.5),
