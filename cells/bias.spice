@@ -12,7 +12,7 @@ XCn vn vss cap_cmim w=10u l=10u $ holds vn against the mirrors' kickback
 
 * start-up: injects into vn until a copy of the core current lifts su
 XMSC su vp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ copy of the 5 uA core current
-XMSD su vdd vss vss sg13_lv_nmos w=0.5u l=40u $ always-on pull-down, well under 5 uA
+XMSD su vdd vss vss sg13_lv_nmos w=0.5u l=120u $ always-on pull-down, 0.4 to 1.2 uA over corners and supply; at 40 um it sank 3.6 uA at ff, -40 C and 1.32 V, and the injector stayed on
 XMSI vn su vdd vdd sg13_lv_pmos w=1u l=1u $ injector, off once su is near vdd
 
 * current outputs, sunk from each consumer's diode
