@@ -122,7 +122,6 @@ def step(args):
 def events(args):
     time, s = load("events.txt", LOOP_SIGNALS)
     enable, stopped, restarted = args.enable * NS, args.stopped * NS, args.restarted * NS
-    steady = level(time, s["rfout"], stopped - SETTLED_LOOKBACK, stopped)
     ends, envelope = fundamental.sliding(time, s["rfout"], CARRIER)
     quiet = (ends >= enable - SETTLED_LOOKBACK) & (ends <= enable)
     keyon = (ends >= enable) & (ends <= stopped)
@@ -130,17 +129,26 @@ def events(args):
     rest = mean_over(time, s["vint"], enable - 10 * NS, enable)
     absent = (time >= stopped) & (time <= restarted)
     at_stop = float(np.interp(stopped, time, s["vint"]))
-    report({
+    figures = {
         "quiet_dbm": fundamental.power_dbm(max(float(np.max(envelope[quiet])), 1e-9)),
-        "pout_dbm": fundamental.power_dbm(steady),
-        "keyon_overshoot_pct": 100.0 * (np.max(envelope[keyon]) / steady - 1.0),
         "vint_keyon_step_mv": 1e3 * (mean_over(time, s["vint"], enable + 2 * NS, enable + 4 * NS) - rest),
         "absent_vint_rise_mv": 1e3 * (float(np.max(s["vint"][absent])) - at_stop),
         "absent_vint_end_mv": 1e3 * (float(np.interp(restarted, time, s["vint"])) - rest),
-        "restart_overshoot_pct": 100.0 * (np.max(envelope[restart]) / steady - 1.0),
         "restart_vdrain_peak_v": float(np.max(s["drain"][time >= restarted])),
         "vdrain_peak_v": float(np.max(s["drain"])),
-    })
+    }
+
+    # Leave the overshoots out while the full-command level still moves, because they are
+    # taken against it. Their rows then have no value and fail, and the other figures stand.
+    try:
+        steady = level(time, s["rfout"], stopped - SETTLED_LOOKBACK, stopped)
+    except ValueError as error:
+        print(f"post events: no overshoot figures, {error}", file=sys.stderr)
+    else:
+        figures["pout_dbm"] = fundamental.power_dbm(steady)
+        figures["keyon_overshoot_pct"] = 100.0 * (np.max(envelope[keyon]) / steady - 1.0)
+        figures["restart_overshoot_pct"] = 100.0 * (np.max(envelope[restart]) / steady - 1.0)
+    report(figures)
 
 
 def restart(args):

@@ -231,6 +231,60 @@ def test_restart_counts_pulses_wider_than_the_whole_phase_limit():
     assert found[0] == pytest.approx(0.3e-9, abs=2e-12)
 
 
+def events_vectors(time, keyon_bump, restart_bump, drift_db=0.0):
+    # 1 mV leaks while en is low, key-on at 100 ns, carrier gone from 500 to 1500 ns
+    settled = 0.7 * 10 ** (drift_db / 20 * (time - 450e-9) / 50e-9)
+    rise = 1 - np.exp(-np.maximum(time - 100e-9, 0) / 10e-9)
+    bump = keyon_bump * np.exp(-(((time - 200e-9) / 20e-9) ** 2)) + restart_bump * np.exp(-(((time - 1560e-9) / 20e-9) ** 2))
+    envelope = np.where(time < 100e-9, 1e-3, settled * rise * (1 + bump))
+    envelope[(time >= 500e-9) & (time < 1500e-9)] = 0.0
+    vectors = loop_vectors(time, 1.0, 25e-3, 0.3)
+    vectors[0] = sine_with_envelope(time, envelope)
+    vectors[2] = 2.0 * np.abs(vectors[0])
+    # vint rests at 0.3 V, sits at 0.45 V at the stop and rises 20 mV while the carrier is gone
+    vectors[1] = np.interp(time, [0, 100e-9, 300e-9, 500e-9, 900e-9, 1500e-9, 1800e-9],
+                           [0.3, 0.3, 0.45, 0.45, 0.47, 0.46, 0.45])
+    return vectors
+
+
+def run_events(tmp_path, monkeypatch, capsys, time, vectors):
+    args = type("Args", (), {"enable": 100.0, "stopped": 500.0, "restarted": 1500.0})()
+    return run_post(tmp_path, monkeypatch, capsys, "events.txt", time, vectors, post.events, args)
+
+
+@pytest.mark.parametrize("keyon_bump, restart_bump", [(0.15, 0.08), (0.08, 0.15)])
+def test_events_overshoots_against_the_level_before_the_stop(tmp_path, monkeypatch, capsys, keyon_bump, restart_bump):
+    time = uneven_time(1800e-9)
+    printed = run_events(tmp_path, monkeypatch, capsys, time, events_vectors(time, keyon_bump, restart_bump))
+
+    # 1 mV peak into 50 ohm is -50 dBm, 0.7 V is 6.90 dBm; the drain follows twice the output
+    assert printed["quiet_dbm"] == pytest.approx(-50.0, abs=0.1)
+    assert printed["pout_dbm"] == pytest.approx(6.90, abs=0.02)
+    assert printed["keyon_overshoot_pct"] == pytest.approx(100 * keyon_bump, abs=0.3)
+    assert printed["restart_overshoot_pct"] == pytest.approx(100 * restart_bump, abs=0.3)
+    assert printed["restart_vdrain_peak_v"] == pytest.approx(1.4 * (1 + restart_bump), rel=0.01)
+    assert printed["absent_vint_rise_mv"] == pytest.approx(20.0, abs=0.1)
+    assert printed["absent_vint_end_mv"] == pytest.approx(160.0, abs=0.1)
+
+
+def test_events_leaves_out_the_overshoots_while_the_level_moves(tmp_path, monkeypatch, capsys):
+    # 0.1 dB in every 50 ns up to the stop: no reference for the overshoots, the rest stands
+    time = uneven_time(1800e-9)
+    printed = run_events(tmp_path, monkeypatch, capsys, time, events_vectors(time, 0.15, 0.08, drift_db=0.1))
+    assert "keyon_overshoot_pct" not in printed
+    assert "restart_overshoot_pct" not in printed
+    assert "pout_dbm" not in printed
+    assert printed["quiet_dbm"] == pytest.approx(-50.0, abs=0.1)
+    assert printed["absent_vint_rise_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_events_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "events.txt").write_text(GARBLED.read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        post.events(type("Args", (), {"enable": 100.0, "stopped": 500.0, "restarted": 1500.0})())
+
+
 def late_vectors(time, envelope, removed=450e-9, back=580e-9):
     vectors = loop_vectors(time, 1.0, 25e-3, 0.3)
     vectors[0] = sine_with_envelope(time, envelope)
