@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed against the specification before design work. Each row is a failing case
 that the review worked through, with the fix now in the design and the testbench or test that
-covers it. Rows F1 to F4 come from a second reading of the plan, and rows C1 to C11 from a
-review of the first transistor-level cut run at the four corners. A covering run named here is a
-row of ``signoff/ranpulse.toml``; where its figure is not met yet, or its part is not built yet,
-the row stands in ``signoff/pending``.
+covers it. Rows F1 to F4 come from a second reading of the plan, rows C1 to C11 from a
+review of the first transistor-level cut run at the four corners, and row X1 from the op-amp
+run on its bias block at a crossing of the ranges. A covering run named here is a row of
+``signoff/ranpulse.toml`` unless it names another configuration; where its figure is not met
+yet, or its part is not built yet, the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +225,9 @@ the row stands in ``signoff/pending``.
        is taken away, and after it returns the output must be within 1 dB of that level
        within 300 ns and never more than 1 dB above it. ss_hot and ff_cold by
        ``make corners-long``; ``clamp_sweep`` gives the clamp's start and the full steal.
+   * - X1
+     - At ff_passives_wcs the bias start-up stays on and doubles the op-amp's current, so
+       the slow bank has 52.5 degrees.
+     - serious
+     - Start-up pull-down 120 um long.
+     - ``opamp`` on the bias block, and in ``signoff/opamp_crossing.toml``.

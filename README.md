@@ -20,44 +20,48 @@ and the detector pair, the integrator and `icomp` are drawn, checked and extract
 
 ## Results
 
-Figures from the clean-clone CI run of revision 6f01837 (`signoff run signoff/ranpulse.toml`,
-about 40 minutes for the whole `.ci/run` on eight cores), with the detector pair, the integrator
-and `icomp` simulated from their extracted layouts unless the row says otherwise. tt is 1.2 V,
-27 C and `vdrain` 0.825 V. That run ended SIGNOFF FAIL on one row that was not on the pending
-list: `icomp` on its extracted layout settled in 5.24 us at ss_cold. The slew-aid resistor of
-`icomp` was then lowered, which leaves every static figure as it was, and the start-up row below
-comes from `signoff sim signoff/ranpulse.toml startup --corner CORNER` on revision 030074d, not
-from a CI run.
+Figures at tt, ss_hot and ss_cold come from the clean-clone CI run of revision 6f01837
+(`signoff run signoff/ranpulse.toml`, about 40 minutes for the whole `.ci/run` on eight cores),
+with the detector pair, the integrator and `icomp` simulated from their extracted layouts unless
+the row says otherwise. tt is 1.2 V, 27 C and `vdrain` 0.825 V. The bias start-up's pull-down has
+been lengthened since, which leaves every bias current at 1.08 V and 1.2 V within 0.1 % and lowers
+them at 1.32 V, so the ff_cold column and the op-amp and start-up rows come from
+`signoff sim signoff/ranpulse.toml BENCH --corner CORNER` on revision b6e7c63, with the op-amp
+fed by the bias block.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
 |---|---|---|---|---|---|---|---|
-| Output power at full command | at least 8 dBm | 10.20 dBm | 9.97 dBm | 8.30 dBm | 10.30 dBm | extracted | `full` |
-| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.8 % | 40.9 % | 35.8 % | 45.8 % | extracted | `full` |
-| Driver power, stated apart | | 38.8 mW | 28.2 mW | 28.1 mW | 51.1 mW | extracted | `full` |
-| Overall efficiency, driver included | | 16.7 % | 18.9 % | 14.4 % | 14.4 % | extracted | `full` |
-| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.30 mW | 1.02 mW | 0.95 mW | 1.68 mW | extracted | `full` |
-| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | 113 ns | 127 ns | extracted | `full` |
-| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 238 ns | 205 ns | extracted | `step` |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.41 dB | no value (missed) | 0.26 dB | 0.14 dB | extracted | `step` |
+| Output power at full command | at least 8 dBm | 10.20 dBm | 9.97 dBm | 8.30 dBm | 10.23 dBm | extracted | `full` |
+| Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.8 % | 40.9 % | 35.8 % | 45.6 % | extracted | `full` |
+| Driver power, stated apart | | 38.8 mW | 28.2 mW | 28.1 mW | 51.2 mW | extracted | `full` |
+| Overall efficiency, driver included | | 16.7 % | 18.9 % | 14.4 % | 14.2 % | extracted | `full` |
+| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.30 mW | 1.02 mW | 0.95 mW | 1.60 mW | extracted | `full` |
+| Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | 113 ns | 131 ns | extracted | `full` |
+| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 238 ns | 207 ns | extracted | `step` |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.41 dB | no value (missed) | 0.26 dB | 0.23 dB | extracted | `step` |
 | Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 3.76 mV | | | | extracted | `offset` |
-| Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.1, 72.6 | 85.3, 75.6 | 84.2, 77.6 | 80.3, 67.8 | extracted | `opamp` |
-| Bias and icomp start-up after a 1 us ramp | at most 5 us | 3.33 us | 4.22 us | 4.05 us | 4.59 us | extracted | `startup` |
-| Predicted static linear range | at least 12 dB (stretch 15) | 15.57 dB | 14.39 dB | 17.22 dB | 15.09 dB | schematic tap network, extracted pair | `detector_transfer` |
-| Predicted full-command level | at least 9 dBm | 10.29 dBm | 9.83 dBm | 9.01 dBm | 10.51 dBm | schematic tap network, extracted pair | `detector_transfer` |
+| Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.2, 72.6 | 85.2, 75.8 | 86.6, 78.5 | 80.4, 67.7 | extracted | `opamp` |
+| Bias and icomp start-up after a 1 us ramp | at most 5 us | 3.33 us | 4.22 us | 4.06 us | 2.68 us | extracted | `startup` |
+| Predicted static linear range | at least 12 dB (stretch 15) | 15.57 dB | 14.39 dB | 17.22 dB | 15.89 dB | schematic tap network, extracted pair | `detector_transfer` |
+| Predicted full-command level | at least 9 dBm | 10.29 dBm | 9.83 dBm | 9.01 dBm | 10.58 dBm | schematic tap network, extracted pair | `detector_transfer` |
 | icomp spread, sigma over mean of 30 samples | at most 0.5 % | 0.37 % | | | | extracted | `icomp_spread` |
 | Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
-| Key-on and restart overshoot | at most 10 % | 6.4 %, 6.6 % | | | 18.9 %, 18.6 % (missed) | extracted | `events` |
+| Key-on and restart overshoot | at most 10 % | 6.4 %, 6.6 % | | | no value (missed); 19.3 %, 19.5 % without the level check | extracted | `events` |
 | Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 101 ns, 0.48 dB | | 94 ns, 0.40 dB | | extracted | `late_vdrain` |
 
+At ff_cold the loop still rings 0.072 dB in the 50 ns before `events` stops the carrier, so that
+testbench takes no full-command reference there and gives no overshoot. The two figures shown were
+read from the same waveform without that check.
+
 The PWM line runs on a unit current referenced to the carrier period (`pwm_ref`). Its duty curve
-from the same run (`pwm_sweep`, schematic):
+from the same runs (`pwm_sweep`, schematic):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | First pulse above the reset level | 50 to 100 mV | 60 mV | 60 mV | 40 mV (missed) | 60 mV |
 | Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 12.0 % (missed) | 0 % |
-| Slope from 15 to 35 % duty | 119 to 199 %/V | 140 %/V | 132 %/V | 211 %/V (missed) | 219 %/V (missed) |
-| Top of range above the 38 % full-command duty | at least 10 % | 9.9 % (missed) | 9.7 % (missed) | 18.8 % | 16.4 % |
+| Slope from 15 to 35 % duty | 119 to 199 %/V | 140 %/V | 132 %/V | 211 %/V (missed) | 218 %/V (missed) |
+| Top of range above the 38 % full-command duty | at least 10 % | 9.9 % (missed) | 9.7 % (missed) | 18.8 % | 16.3 % |
 | Period less longest delay and clear time | at least 0 ps | 290 ps | 150 ps | 40 ps | 285 ps |
 | Delayed edges lost | none | none | none | none | none |
 | Largest fall of duty as `vint` rises | 0 % | 0 % | 0 % | 0.1 % (missed) | 0 % |
@@ -137,7 +141,10 @@ capacitance only) and joins the extracted fingers of each device with `ranpulse/
 which keeps every parasitic capacitor. `signoff/integrator.toml`, `signoff/detector_pair.toml`
 and `signoff/icomp.toml` run DRC, LVS and extraction on each block and one row on its extracted
 netlist, and `signoff/ranpulse.toml` simulates the extracted netlists in every testbench that
-uses them.
+uses them. The bias block is not drawn, so the integrator's own row takes an ideal 10 uA
+(`benches/opamp_alone.sp`), while `opamp` in `signoff/ranpulse.toml` and
+`signoff/opamp_crossing.toml` feed the op-amp from the bias block. The latter holds the op-amp's
+margins at ff_passives_wcs, the crossing of fast transistors and worst-case passives.
 
 | Block | Area | Picture |
 |---|---|---|
@@ -190,7 +197,7 @@ tt, 30 samples) and moves every sample by about -0.09 mV, because its threshold 
 | `staircase` | Closed-loop command staircase from 0 to -18 dB in 3 dB steps (outside CI) |
 | `offset` | Detector and integrator offset at the detector input, 30 mismatch samples |
 | `icomp_spread` | `icomp` under mismatch, 30 samples |
-| `opamp` | Integrator op-amp phase margin in both bank settings |
+| `opamp` | Integrator op-amp phase margin in both bank settings, each copy fed by a bias block of its own |
 | `startup` | Settling of the op-amp bias current and of `icomp` after 1 us and 100 us supply ramps; the figure is the slowest of them |
 | `pa_sweep` | Power stage alone against drive duty, and narrow drives down to the driver's drop edge: power, efficiency, losses, floor below full command, smallest whole gate pulse |
 | `pwm_sweep` | Duty against `vint` above the reset level with 48 % and 52 % carriers: onset, top of range, slope, longest delay and the latch pair's headroom |

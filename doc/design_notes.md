@@ -266,6 +266,14 @@ but in weak inversion that gate sits at 0.25 V and never tripped it, so the inje
 current and the core ran at three times its design value. The start-up now compares a copy of the
 core current with a weak pull-down.
 
+**The start-up stayed on at 1.32 V.** A 0.5 um by 40 um pull-down sank 3.6 uA at ff, -40 C and
+1.32 V, which held `su` 0.55 V under `vdd`, so the injector kept adding current. `ibias_int`
+read 21.1 uA at ff_passives_wcs instead of 9.7 uA, and more with the higher resistor corner,
+because a lower core current left the injector further on. The op-amp's slow bank crossed over
+at 115 MHz with 52.5 degrees of margin. At 120 um the pull-down sinks 0.4 to 1.2 uA, `su`
+stays within 30 mV of `vdd` and the slow bank has 71.6 degrees there (DC runs of `bias` into a
+sink at `vdd`, and `signoff run signoff/opamp_crossing.toml`, revision b6e7c63).
+
 **Core current 56 % high.** With the body tied to ground, the source resistor's drop takes more
 than nUT ln K in moderate inversion. The resistor was lengthened in simulation until the core
 current came to 4.6 uA.
@@ -568,6 +576,13 @@ before the step.
 with "timestep too small" on the driver's ideal supply source, at a carrier edge. A tighter
 `reltol` got through at twice the run time. The testbenches now feed each supply through 0.1 to
 0.5 ohm with a decoupling capacitor, and the default tolerance runs clean.
+
+**One moving level voided every figure of `events`.** At ff_cold the ring of the loop still moves
+the output 0.072 dB in the 50 ns before the carrier stops (0.044 dB with the bias start-up's
+former pull-down), and the post then printed nothing. It now leaves out only the output level and
+the two overshoots, which are taken against that level, and still reports the output while `en`
+is low, the rise of `vint` without carrier and the drain peak after the restart
+(`signoff sim signoff/ranpulse.toml events --corner ff_cold`, revision b6e7c63).
 
 ## Offset budget
 

@@ -154,28 +154,29 @@ the 200 of design review row C8.
 ## Long event benches outside CI
 
 `restart` (carrier stopped for 200 ns at full command, from 350 to 550 ns, then restarted) was run
-at its two corners on revision 761a2e9 with the schematic `icomp` and without the node shunt of
-the later decks (`signoff sim signoff/ranpulse.toml restart --corner CORNER`). At both corners
-the post stops, because a level window has not settled. The figures below were read from the same
-waveforms with the functions of `ranpulse/post.py`.
+at ss_cold on revision 761a2e9, with the schematic `icomp` and without the node shunt of the later
+decks, and at ff_cold on revision b6e7c63, whose bias start-up sets lower currents at 1.32 V
+(`signoff sim signoff/ranpulse.toml restart --corner CORNER`). At both corners the post stops,
+because a level window has not settled. The figures below were read from the same waveforms with
+the functions of `ranpulse/post.py`.
 
 | Figure | ss_cold | ff_cold |
 |---|---|---|
-| Whole-high-phase pulses after the restart | 0 (widest 343 ps) | 0 (widest 396 ps) |
-| Envelope overshoot against the level before the stop | 4.6 % | 20.4 % |
-| Drain peak after the restart | 2.21 V | 2.53 V |
-| Final level against the level before the stop | -0.02 dB | +0.09 dB |
-| Level check that stops the post | 800 to 850 ns, -0.11 dB in 50 ns | 300 to 350 ns, -0.17 dB in 50 ns |
+| Whole-high-phase pulses after the restart | 0 (widest 343 ps) | 0 (widest 392 ps) |
+| Envelope overshoot against the level before the stop | 4.6 % | 20.1 % |
+| Drain peak after the restart | 2.21 V | 2.54 V |
+| Final level against the level before the stop | -0.02 dB | +0.12 dB |
+| Level check that stops the post | 800 to 850 ns, -0.11 dB in 50 ns | 300 to 350 ns, -0.22 dB in 50 ns |
 
 At ss_cold the overshoot decays by 800 ns, 0.1 dB short of the check. At ff_cold the loop rings
-with a period of about 100 ns after key-on and after the restart, and it is still moving by
-0.1 dB 300 ns after key-on. That is the ring of `review_keyon_overshoot` and
+with a period of about 120 ns after key-on and after the restart, and it is still moving by
+0.2 dB 300 ns after key-on. That is the ring of `review_keyon_overshoot` and
 `review_restart_overshoot` at ff_cold.
 
 The other corners of `events` and `late_vdrain` were run on revision 4d38b9a, which has the same
-cells as 60ed763 and the node shunt (`signoff sim signoff/ranpulse.toml BENCH --corner CORNER`).
-Every row is met there except the excess of `late_vdrain` at ff_cold, where the loop rings as
-after key-on.
+cells as 60ed763 and the node shunt, and `late_vdrain` at ff_cold again on revision b6e7c63
+(`signoff sim signoff/ranpulse.toml BENCH --corner CORNER`). Every row is met there except the
+excess of `late_vdrain` at ff_cold, where the loop rings as after key-on.
 
 | Figure (limit) | `events` ss_hot | `events` ss_cold | `late_vdrain` ss_hot | `late_vdrain` ff_cold |
 |---|---|---|---|---|
@@ -184,8 +185,8 @@ after key-on.
 | `vint` rise while the carrier is stopped (at most 50 mV) | 35.0 mV | 41.3 mV | | |
 | Restart overshoot (at most 10 %) | 0.74 % | 5.76 % | | |
 | Drain peak after the restart (at most 3.6 V) | 2.12 V | 2.21 V | | |
-| Recovery after the drain supply returns (at most 300 ns) | | | 134 ns | 111 ns |
-| Excess over the full-command level (at most 1 dB) | | | 0.04 dB | 1.51 dB (missed) |
+| Recovery after the drain supply returns (at most 300 ns) | | | 134 ns | 114 ns |
+| Excess over the full-command level (at most 1 dB) | | | 0.04 dB | 1.55 dB (missed) |
 
 
 ## Solver tolerances
