@@ -20,14 +20,10 @@ and the detector pair, the integrator and `icomp` are drawn, checked and extract
 
 ## Results
 
-Figures at tt, ss_hot and ss_cold come from the clean-clone CI run of revision 6f01837
-(`signoff run signoff/ranpulse.toml`, about 40 minutes for the whole `.ci/run` on eight cores),
+Figures from the clean-clone CI run of revision c50766c (`signoff run signoff/ranpulse.toml`),
 with the detector pair, the integrator and `icomp` simulated from their extracted layouts unless
-the row says otherwise. tt is 1.2 V, 27 C and `vdrain` 0.825 V. The bias start-up's pull-down has
-been lengthened since, which leaves every bias current at 1.08 V and 1.2 V within 0.1 % and lowers
-them at 1.32 V, so the ff_cold column and the op-amp and start-up rows come from
-`signoff sim signoff/ranpulse.toml BENCH --corner CORNER` on revision b6e7c63, with the op-amp
-fed by the bias block.
+the row says otherwise, and the op-amp fed by the bias block. tt is 1.2 V, 27 C and `vdrain`
+0.825 V.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Testbench |
 |---|---|---|---|---|---|---|---|
@@ -35,10 +31,10 @@ fed by the bias block.
 | Drain efficiency at full command | at least 30 % (stretch 38 % at tt) | 43.8 % | 40.9 % | 35.8 % | 45.6 % | extracted | `full` |
 | Driver power, stated apart | | 38.8 mW | 28.2 mW | 28.1 mW | 51.2 mW | extracted | `full` |
 | Overall efficiency, driver included | | 16.7 % | 18.9 % | 14.4 % | 14.2 % | extracted | `full` |
-| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.30 mW | 1.02 mW | 0.95 mW | 1.60 mW | extracted | `full` |
+| Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.29 mW | 1.02 mW | 0.95 mW | 1.60 mW | extracted | `full` |
 | Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | 113 ns | 131 ns | extracted | `full` |
-| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 238 ns | 207 ns | extracted | `step` |
-| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.41 dB | no value (missed) | 0.26 dB | 0.23 dB | extracted | `step` |
+| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 236 ns | 207 ns | extracted | `step` |
+| Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.40 dB | no value (missed) | 0.26 dB | 0.23 dB | extracted | `step` |
 | Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 3.76 mV | | | | extracted | `offset` |
 | Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.2, 72.6 | 85.2, 75.8 | 86.6, 78.5 | 80.4, 67.7 | extracted | `opamp` |
 | Bias and icomp start-up after a 1 us ramp | at most 5 us | 3.33 us | 4.22 us | 4.06 us | 2.68 us | extracted | `startup` |
@@ -46,15 +42,15 @@ fed by the bias block.
 | Predicted full-command level | at least 9 dBm | 10.29 dBm | 9.83 dBm | 9.01 dBm | 10.58 dBm | schematic tap network, extracted pair | `detector_transfer` |
 | icomp spread, sigma over mean of 30 samples | at most 0.5 % | 0.37 % | | | | extracted | `icomp_spread` |
 | Smallest whole gate pulse, below 9 dBm at `vdrain` 0.9 V | at least 14 dB | 14.6 dB | 14.8 dB | 14.9 dB | 13.0 dB (missed) | schematic | `pa_sweep` |
-| Key-on and restart overshoot | at most 10 % | 6.4 %, 6.6 % | | | no value (missed); 19.3 %, 19.5 % without the level check | extracted | `events` |
-| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 101 ns, 0.48 dB | | 94 ns, 0.40 dB | | extracted | `late_vdrain` |
+| Key-on and restart overshoot | at most 10 % | 6.3 %, 6.5 % | | | no value (missed); 19.3 %, 19.5 % without the level check | extracted | `events` |
+| Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 101 ns, 0.47 dB | | 94 ns, 0.41 dB | | extracted | `late_vdrain` |
 
 At ff_cold the loop still rings 0.072 dB in the 50 ns before `events` stops the carrier, so that
 testbench takes no full-command reference there and gives no overshoot. The two figures shown were
 read from the same waveform without that check.
 
 The PWM line runs on a unit current referenced to the carrier period (`pwm_ref`). Its duty curve
-from the same runs (`pwm_sweep`, schematic):
+from the same run (`pwm_sweep`, schematic):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -83,7 +79,7 @@ the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | Sets up the Python environment, draws and extracts the core, and runs the closed loop at full command at the typical corner, printing output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time and peak drain voltage. |
-| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It took about 40 minutes on eight cores in the last clean-clone run (`doc/run_times.md`). |
+| `make check` | Rebuilds the sizing tables and compares them with the committed ones, draws and extracts the core, runs the unit tests, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` calls it. It took about 89 minutes on eight cores in the last clean-clone run (`doc/run_times.md`). |
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 `make staircase` (closed-loop command staircase, `doc/staircase.md`), `make corners-long` (the long

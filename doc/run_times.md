@@ -211,6 +211,31 @@ run on the same revision and took 44 minutes. Its post stops, because the -8 dB 
 about 200 ns. Read from the same waveform, the envelope overshoots its final level by 0.34 % after
 the step, and the ratio of the two levels is 5.19 dB with the -8 dB level not yet settled.
 
+## Clean-clone CI of revision c50766c
+
+The whole `.ci/run` took 89 minutes on eight cores and 538 CPU minutes (`time` of `.ci/run`), and
+the specification check of `signoff/ranpulse.toml` 5057 s, with no other simulation on the
+machine. Minutes are taken from each run's deck to its last file, from the CI's run folders.
+`signoff` started `full` and `step` first and `events` and `late_vdrain` only after 43 to
+50 minutes, so the check ended with `events` at ff_cold, 84 minutes after it began.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `step` | 42.5 | 34.3 | 36.3 | 51.9 |
+| `events` | 36.8 | | | 40.8 |
+| `late_vdrain` | 33.3 | | 29.0 | |
+| `full` | 18.3 | 15.8 | 15.8 | 23.1 |
+| `detector_trap` | 15.1 | 13.3 | 13.6 | 15.6 |
+| `en_phase` | 11.0 | 9.2 | 9.6 | 11.4 |
+| `pwm_sweep` | 6.8 | 6.1 | 6.3 | 8.9 |
+| `pa_sweep`, `detector_transfer`, `detector_pole` | 4.6 | 4.2 | 4.5 | 5.9 |
+| `offset`, `icomp_spread`, `startup`, `opamp`, `cmd_ac` | under 1 | under 1 | under 1 | under 1 |
+
+At tt every bench took 2.0 to 2.4 times its minutes in the run of revision 6f01837 below, although
+the circuits at tt are the same there (the bias currents at 1.2 V moved by 0.1 % or less), so the
+difference lies in the machine rather than in the decks. The op-amp bench's three bias blocks and
+`signoff/opamp_crossing.toml` add seconds.
+
 ## Clean-clone CI of revision 6f01837
 
 The whole `.ci/run` took about 40 minutes on eight cores, and the specification check of
