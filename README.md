@@ -4,8 +4,9 @@ Ranpulse is a 1 GHz pulse-width-modulated class E power amplifier IP on IHP SG13
 low-cost radio transceiver. The width of one drive pulse per carrier period sets the output
 amplitude, and an amplitude loop (peak detector, integrator, current-starved PWM generator)
 makes the 50 ohm output follow a command, so the nonlinear duty-to-amplitude curve of the class E
-stage drops out of the transfer. A mode pin selects a fast, critically damped loop or a slow
-loop with low overshoot. Every block is a hand-written ngspice subcircuit on the kit's devices,
+stage drops out of the transfer. A mode pin selects a fast loop, which overshoots at key-on
+(6.3 % at tt and 19.3 % at ff_cold, where it rings, against a 10 % limit), or a slow loop with
+low overshoot. Every block is a hand-written ngspice subcircuit on the kit's devices,
 and the detector pair, the integrator and `icomp` are drawn, checked and extracted.
 
 ```
@@ -33,7 +34,7 @@ the row says otherwise, and the op-amp fed by the bias block. tt is 1.2 V, 27 C 
 | Overall efficiency, driver included | | 16.7 % | 18.9 % | 14.4 % | 14.2 % | extracted | `full` |
 | Control-path power, driver and switch excluded | at most 1.5 mW at tt | 1.29 mW | 1.02 mW | 0.95 mW | 1.60 mW | extracted | `full` |
 | Key-on at full command, to within 1 dB | at most 250 ns | 112 ns | 142 ns | 113 ns | 131 ns | extracted | `full` |
-| Fast step -8 to -2 dB, 2 % settling | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 236 ns | 207 ns | extracted | `step` |
+| Fast step -8 to -2 dB, settling to within 2 % of the final amplitude | at most 250 ns | 214 ns | -8 dB level still moving (missed) | 236 ns | 207 ns | extracted | `step` |
 | Output ratio of that step, error from 6 dB | at most 0.5 dB at tt, 1.0 dB | 0.40 dB | no value (missed) | 0.26 dB | 0.23 dB | extracted | `step` |
 | Detector plus integrator offset, 3 sigma of 30 samples | within 5 mV | 3.76 mV | | | | extracted | `offset` |
 | Op-amp phase margin, fast and slow bank | at least 60 degrees | 83.2, 72.6 | 85.2, 75.8 | 86.6, 78.5 | 80.4, 67.7 | extracted | `opamp` |
@@ -45,6 +46,8 @@ the row says otherwise, and the op-amp fed by the bias block. tt is 1.2 V, 27 C 
 | Key-on and restart overshoot | at most 10 % | 6.3 %, 6.5 % | | | no value (missed); 19.3 %, 19.5 % without the level check | extracted | `events` |
 | Late drain supply: recovery, overshoot | at most 300 ns, 1 dB | 101 ns, 0.47 dB | | 94 ns, 0.41 dB | | extracted | `late_vdrain` |
 
+Settling is counted from the command step until the envelope of the output fundamental stays
+within 2 % of its final amplitude.
 At ff_cold the loop still rings 0.072 dB in the 50 ns before `events` stops the carrier, so that
 testbench takes no full-command reference there and gives no overshoot. The two figures shown were
 read from the same waveform without that check.
@@ -56,12 +59,16 @@ from the same run (`pwm_sweep`, schematic):
 |---|---|---|---|---|---|
 | First pulse above the reset level | 50 to 100 mV | 60 mV | 60 mV | 40 mV (missed) | 60 mV |
 | Largest duty up to 50 mV above the reset level | 0 % | 0 % | 0 % | 12.0 % (missed) | 0 % |
-| Slope from 15 to 35 % duty | 119 to 199 %/V | 140 %/V | 132 %/V | 211 %/V (missed) | 218 %/V (missed) |
+| Slope from 15 to 35 % duty | 119 to 199 %/V | 140 %/V; 212 %/V settled (missed) | 132 %/V; 182 %/V settled | 211 %/V (missed) | 218 %/V (missed) |
 | Top of range above the 38 % full-command duty | at least 10 % | 9.9 % (missed) | 9.7 % (missed) | 18.8 % | 16.3 % |
 | Period less longest delay and clear time | at least 0 ps | 290 ps | 150 ps | 40 ps | 285 ps |
 | Delayed edges lost | none | none | none | none | none |
 | Largest fall of duty as `vint` rises | 0 % | 0 % | 0 % | 0.1 % (missed) | 0 % |
 
+The table's figures come from the 4 ns `vint` staircase of `pwm_sweep`, which reads each level
+before the steal mirror has settled, so they understate the slope. The settled figures, 212 %/V at
+tt and 182 %/V at ss_hot, are the small-signal slopes read from the closed-loop waveforms of the
+fast step between -8 and -2 dB (`doc/attempts/fast_settling.md`, analysis).
 `en_phase` gives 0 % at every corner. The latch pair no longer locks at zero at ss_cold, and the
 cold corners' steeper curve is what still rings the loop at ff_cold on key-on (`doc/design_notes.md`). A copy of
 `pwm_gen` without its steal mirror meets the slope row at every corner in `pwm_sweep` and removes
@@ -96,7 +103,7 @@ block's shortest bench at the crossings of the specification's ranges, `doc/cros
 | `vdrain` | supply | 0.75 to 0.9 V | Drain supply through the RF choke; the loop is held in reset while it is under about 0.4 V |
 | `vss` | ground | | Common ground |
 | `clk_rf` | input | CMOS, 1 GHz, 48 to 52 % | Carrier |
-| `vcmd` | input | 0 to 600 mV | Amplitude command, linear in output voltage; 600 mV is full command |
+| `vcmd` | input | 0 to 600 mV | Amplitude command, linear in output voltage; 600 mV is full command. Input resistance about 180 kohm to `vss`; drive it from a low-impedance source |
 | `mode` | input | CMOS | High selects fast, low selects slow. Change it only while `en` is low |
 | `en` | input | CMOS | Low holds the integrator in reset and `pwm` low |
 | `rfout` | output | 50 ohm | RF output |
@@ -184,7 +191,7 @@ tt, 30 samples) and moves every sample by about -0.09 mV, because its threshold 
 | Bench | What it shows |
 |---|---|
 | `full` | Closed loop keyed on at full command: output power, drain and overall efficiency, control-path and driver power, duty, `vint`, key-on time, peak drain voltage |
-| `step` | Keyed on at full command, settled at -8 dB, then the fast-mode step to -2 dB: 2 % settling and the error of the output ratio from 6 dB |
+| `step` | Keyed on at full command, settled at -8 dB, then the fast-mode step to -2 dB: settling to within 2 % of the final amplitude and the error of the output ratio from 6 dB |
 | `slow_step` | The same sequence in slow mode: overshoot |
 | `events` | `en` low with the carrier running, key-on, carrier stopped for 1 us and restarted |
 | `late_vdrain` | Keyed on at full command, then the drain supply taken away for 110 ns and brought back on a 50 ns ramp: time from its return to within 1 dB of the full-command level measured before, and the largest excess above that level |

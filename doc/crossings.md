@@ -47,7 +47,10 @@ under `vcmd / 2` at full command and sinks 0.11 uA at zero command, because the 
 output cannot fall below about 50 mV, where the wide second-stage NMOS `XMS` still conducts at
 85 C on the fast corner (a DC sweep of `cmd_in` and `bias` at that crossing). The command current
 then runs from 0.11 to 1.85 uA on a curve, and the predicted range falls to 5.1 dB whatever c is
-(the prediction swept c from 16 to 24 mV on that run's tables). A resized mirror and second stage
+(the prediction swept c from 16 to 24 mV on that run's tables). The same holds at 1.32 V: with
+ff, 85 C, bcs and `vdrain` 0.75 V the predicted range is 5.03 dB (`signoff sim` of
+`detector_transfer` at that corner, added to `long/crossings.toml` in a scratch configuration,
+revision c59d686). A resized mirror and second stage
 with reworked compensation gave 15.24 dB there (`signoff sim long/crossings.toml
 detector_transfer cmd_ac` at the four crossings, revision 1da29c8), but it moved the command's
 zero and cost the step row at tt, so it was taken back (`doc/design_notes.md`, crossings of the
