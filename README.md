@@ -48,6 +48,7 @@ the row says otherwise, and the op-amp fed by the bias block. tt is 1.2 V, 27 C 
 
 Settling is counted from the command step until the envelope of the output fundamental stays
 within 2 % of its final amplitude.
+
 At ff_cold the loop still rings 0.072 dB in the 50 ns before `events` stops the carrier, so that
 testbench takes no full-command reference there and gives no overshoot. The two figures shown were
 read from the same waveform without that check.

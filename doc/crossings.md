@@ -51,7 +51,7 @@ then runs from 0.11 to 1.85 uA on a curve, and the predicted range falls to 5.1 
 ff, 85 C, bcs and `vdrain` 0.75 V the predicted range is 5.03 dB (`signoff sim` of
 `detector_transfer` at that corner, added to `long/crossings.toml` in a scratch configuration,
 revision c59d686). A resized mirror and second stage
-with reworked compensation gave 15.24 dB there (`signoff sim long/crossings.toml
+with reworked compensation gave 15.24 dB at ff_hot_low (`signoff sim long/crossings.toml
 detector_transfer cmd_ac` at the four crossings, revision 1da29c8), but it moved the command's
 zero and cost the step row at tt, so it was taken back (`doc/design_notes.md`, crossings of the
 carrier-referenced line).
